@@ -1,0 +1,122 @@
+mode_switch  Towpath-MDAC mode changes with their clock changes
+* ==============================================================================
+* mode_switch.sp  full to low-power mode and back, written by gen_mode_switch.py
+* ==============================================================================
+* Generated file: edit gen_mode_switch.py and run it again.
+.param iref_scale = 1
+.param vdd = 1.8
+.include stage.inc
+
+vdda     vdda    0  {vdd}
+vddd     vddd    0  {vdd}
+vrefsup  refsup  0  {vdd}
+vrefp_s  refp_s  0  1.3
+vrefn_s  refn_s  0  0.5
+vvcm_s   vcm_s   0  0.9
+rrefp    refp_s  refp  20
+rrefn    refn_s  refn  20
+rvcm     vcm_s   vcm   20
+iref     refsup  iref  {20u*iref_scale}
+
+vclk_s clk_s 0 pwl(0.0n 0 0.2n {vdd} 25.0n {vdd} 25.2n 0
++ 50.0n 0 50.2n {vdd} 75.0n {vdd} 75.2n 0
++ 100.0n 0 100.2n {vdd} 125.0n {vdd} 125.2n 0
++ 150.0n 0 150.2n {vdd} 175.0n {vdd} 175.2n 0
++ 200.0n 0 200.2n {vdd} 225.0n {vdd} 225.2n 0
++ 250.0n 0 250.2n {vdd} 275.0n {vdd} 275.2n 0
++ 300.0n 0 300.2n {vdd} 325.0n {vdd} 325.2n 0
++ 350.0n 0 350.2n {vdd} 375.0n {vdd} 375.2n 0
++ 400.0n 0 400.2n {vdd} 425.0n {vdd} 425.2n 0
++ 450.0n 0 450.2n {vdd} 475.0n {vdd} 475.2n 0
++ 575.0n 0 575.2n {vdd} 675.0n {vdd} 675.2n 0
++ 775.0n 0 775.2n {vdd} 875.0n {vdd} 875.2n 0
++ 975.0n 0 975.2n {vdd} 1075.0n {vdd} 1075.2n 0
++ 1175.0n 0 1175.2n {vdd} 1275.0n {vdd} 1275.2n 0
++ 1375.0n 0 1375.2n {vdd} 1475.0n {vdd} 1475.2n 0
++ 1575.0n 0 1575.2n {vdd} 1675.0n {vdd} 1675.2n 0
++ 1775.0n 0 1775.2n {vdd} 1875.0n {vdd} 1875.2n 0
++ 1975.0n 0 1975.2n {vdd} 2000.0n {vdd} 2000.2n 0
++ 2025.0n 0 2025.2n {vdd} 2050.0n {vdd} 2050.2n 0
++ 2075.0n 0 2075.2n {vdd} 2100.0n {vdd} 2100.2n 0
++ 2125.0n 0 2125.2n {vdd} 2150.0n {vdd} 2150.2n 0
++ 2175.0n 0 2175.2n {vdd} 2200.0n {vdd} 2200.2n 0
++ 2225.0n 0 2225.2n {vdd} 2250.0n {vdd} 2250.2n 0
++ 2275.0n 0 2275.2n {vdd} 2300.0n {vdd} 2300.2n 0
++ 2325.0n 0 2325.2n {vdd})
+rclk   clk_s clk 50
+vpd_s  pd_s  0 pwl(0 {vdd} 75n {vdd} 75.2n 0)
+rpd    pd_s  pd 50
+vmode_s mode_s 0 pwl(0.0n 0 475.0n 0 475.2n {vdd} 1875.0n {vdd}
++ 1875.2n 0)
+rmode  mode_s mode 50
+vinp_s inp_s 0 pwl(0.0n 0.9 227.0n 0.9 227.2n 1 277.0n 1
++ 277.2n 0.8 327.0n 0.8 327.2n 1.1 377.0n 1.1
++ 377.2n 0.7 427.0n 0.7 427.2n 1 1077.0n 1
++ 1077.2n 0.8 1277.0n 0.8 1277.2n 1.1 1477.0n 1.1
++ 1477.2n 0.7 1677.0n 0.7 1677.2n 1 2102.0n 1
++ 2102.2n 0.8 2152.0n 0.8 2152.2n 1.1 2202.0n 1.1
++ 2202.2n 0.7 2252.0n 0.7 2252.2n 1)
+vinn_s inn_s 0 pwl(0.0n 0.9 227.0n 0.9 227.2n 0.8 277.0n 0.8
++ 277.2n 1 327.0n 1 327.2n 0.7 377.0n 0.7
++ 377.2n 1.1 427.0n 1.1 427.2n 0.8 1077.0n 0.8
++ 1077.2n 1 1277.0n 1 1277.2n 0.7 1477.0n 0.7
++ 1477.2n 1.1 1677.0n 1.1 1677.2n 0.8 2102.0n 0.8
++ 2102.2n 1 2152.0n 1 2152.2n 0.7 2202.0n 0.7
++ 2202.2n 1.1 2252.0n 1.1 2252.2n 0.8)
+rinp   inp_s inp 50
+rinn   inn_s inn 50
+vup0_s up0_s 0 pwl(0.0n 0 375.5n 0 375.7n {vdd} 425.5n {vdd}
++ 425.7n 0 1475.5n 0 1475.7n {vdd} 1675.5n {vdd}
++ 1675.7n 0 2200.5n 0 2200.7n {vdd} 2250.5n {vdd}
++ 2250.7n 0)
+rup0 up0_s up0 50
+vdn0_s dn0_s 0 pwl(0.0n 0 425.5n 0 425.7n {vdd} 475.5n {vdd}
++ 475.7n 0 1675.5n 0 1675.7n {vdd} 1875.5n {vdd}
++ 1875.7n 0 2250.5n 0 2250.7n {vdd} 2300.5n {vdd}
++ 2300.7n 0)
+rdn0 dn0_s dn0 50
+vup1_s up1_s 0 pwl(0.0n 0)
+rup1 up1_s up1 50
+vdn1_s dn1_s 0 pwl(0.0n 0)
+rdn1 dn1_s dn1 50
+vup2_s up2_s 0 pwl(0.0n 0)
+rup2 up2_s up2 50
+vdn2_s dn2_s 0 pwl(0.0n 0)
+rdn2 dn2_s dn2 50
+vup3_s up3_s 0 pwl(0.0n 0)
+rup3 up3_s up3 50
+vdn3_s dn3_s 0 pwl(0.0n 0)
+rdn3 dn3_s dn3 50
+
+xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
++ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.csparam vhalf = {vdd/2}
+
+.control
+save v(outp) v(outn) v(ready) v(xdut.p2)
+tran 0.1n 2335n 0 0.2n
+let tsample = vector(13)
+let switch_k = 0
+while switch_k < 13
+  let switch_n = switch_k + 1
+  unlet switch_rise
+  unlet switch_fall
+  unlet switch_ready
+  meas tran switch_rise when v(xdut.p2)=$&vhalf rise=$&switch_n
+  meas tran switch_fall when v(xdut.p2)=$&vhalf fall=$&switch_n
+  let switch_t = switch_rise + 1n
+  meas tran switch_ready find v(ready) at=$&switch_t
+  if switch_ready < vhalf
+    echo "Error: mode_switch: phase 2 number $&switch_n ran with ready low"
+  end
+  let tsample[switch_k] = switch_fall
+  let switch_k = switch_k + 1
+end
+compose ideal values 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8
+let vres = v(outp) - v(outn)
+.endc
+.include meas/residue.inc
+.end

@@ -1,0 +1,133 @@
+* ==============================================================================
+* residue_body.inc  eight conversions of the whole stage after wake-up
+* ==============================================================================
+* The including deck sets per (clock period) and lowmode (0 or 1). The clock
+* rises at every multiple of per and pd falls at 1.5 per. The wake count
+* that starts at 2 per raises ready at nwake per (one period later in
+* low-power mode, whose first count runs before mode is registered).
+* Conversion j samples during [(nwake-1+j) per, (nwake-0.5+j) per] and is read
+* where phase 2 falls, near (nwake+j) per. Decisions change 0.5 ns after clk
+* falls, their latest valid time.
+
+.include stage.inc
+.param nwake = {5+lowmode}
+
+* ---- Supplies and references ---------------------------------------------------
+vdda     vdda    0  {vdd}
+vddd     vddd    0  {vdd}
+vrefsup  refsup  0  {vdd}
+vrefp_s  refp_s  0  1.3
+vrefn_s  refn_s  0  0.5
+vvcm_s   vcm_s   0  0.9
+rrefp    refp_s  refp  20
+rrefn    refn_s  refn  20
+rvcm     vcm_s   vcm   20
+iref     refsup  iref  {20u*iref_scale}
+
+* ---- Clock, power-down, mode ---------------------------------------------------
+vclk_s   clk_s   0  pulse(0 {vdd} 0 200p 200p {per/2-200p} {per})
+rclk     clk_s   clk   50
+vpd_s    pd_s    0  pwl(0 {vdd} {1.5*per} {vdd} {1.5*per+200p} 0)
+rpd      pd_s    pd    50
+vmode_s  mode_s  0  {lowmode*vdd}
+rmode    mode_s  mode  50
+
+* ---- Differential input, held from a quarter period before each sampling phase ---
+.param tin0 = {(nwake-1.25)*per}
+vinp_s inp_s 0 pwl(0 0.9
++ {tin0+1*per} 0.9   {tin0+1*per+200p} 1.0
++ {tin0+2*per} 1.0   {tin0+2*per+200p} 0.8
++ {tin0+3*per} 0.8   {tin0+3*per+200p} 1.1
++ {tin0+4*per} 1.1   {tin0+4*per+200p} 0.7
++ {tin0+5*per} 0.7   {tin0+5*per+200p} 1.175
++ {tin0+6*per} 1.175 {tin0+6*per+200p} 0.625
++ {tin0+7*per} 0.625 {tin0+7*per+200p} 1.3
++ {tin0+8*per} 1.3   {tin0+8*per+200p} 0.575)
+vinn_s inn_s 0 pwl(0 0.9
++ {tin0+1*per} 0.9   {tin0+1*per+200p} 0.8
++ {tin0+2*per} 0.8   {tin0+2*per+200p} 1.0
++ {tin0+3*per} 1.0   {tin0+3*per+200p} 0.7
++ {tin0+4*per} 0.7   {tin0+4*per+200p} 1.1
++ {tin0+5*per} 1.1   {tin0+5*per+200p} 0.625
++ {tin0+6*per} 0.625 {tin0+6*per+200p} 1.175
++ {tin0+7*per} 1.175 {tin0+7*per+200p} 0.5
++ {tin0+8*per} 0.5   {tin0+8*per+200p} 1.225)
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* ---- Decisions: k = 0 0 +1 -1 +2 -2 +4 -3 -----------------------------------------
+.param td0 = {(nwake-0.5)*per+0.5n}
+vup0_s up0_s 0 pwl(0 0
++ {td0+3*per} 0 {td0+3*per+200p} {vdd} {td0+4*per} {vdd} {td0+4*per+200p} 0
++ {td0+5*per} 0 {td0+5*per+200p} {vdd} {td0+6*per} {vdd} {td0+6*per+200p} 0
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
+vdn0_s dn0_s 0 pwl(0 0
++ {td0+4*per} 0 {td0+4*per+200p} {vdd} {td0+5*per} {vdd} {td0+5*per+200p} 0)
+vup1_s up1_s 0 pwl(0 0
++ {td0+5*per} 0 {td0+5*per+200p} {vdd} {td0+6*per} {vdd} {td0+6*per+200p} 0
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
+vdn1_s dn1_s 0 pwl(0 0
++ {td0+8*per} 0 {td0+8*per+200p} {vdd})
+vup2_s up2_s 0 pwl(0 0
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
+vdn2_s dn2_s 0 pwl(0 0
++ {td0+6*per} 0 {td0+6*per+200p} {vdd} {td0+7*per} {vdd} {td0+7*per+200p} 0
++ {td0+8*per} 0 {td0+8*per+200p} {vdd})
+vup3_s up3_s 0 pwl(0 0
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
+vdn3_s dn3_s 0 pwl(0 0
++ {td0+6*per} 0 {td0+6*per+200p} {vdd} {td0+7*per} {vdd} {td0+7*per+200p} 0
++ {td0+8*per} 0 {td0+8*per+200p} {vdd})
+rup0 up0_s up0 50
+rup1 up1_s up1 50
+rup2 up2_s up2 50
+rup3 up3_s up3 50
+rdn0 dn0_s dn0 50
+rdn1 dn1_s dn1 50
+rdn2 dn2_s dn2 50
+rdn3 dn3_s dn3 50
+
+* ---- Stage and the next stage's sampling capacitors --------------------------------
+xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
++ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.csparam tstop = {(nwake+8)*per+5n}
+.csparam nwakev = {nwake}
+.csparam perv  = {per}
+.csparam vhalf = {vdd/2}
+.csparam vsup  = {vdd}
+
+.control
+save v(outp) v(outn) v(ready) v(xdut.p2) i(vdda) i(vddd)
+tran 0.1n $&tstop 0 0.2n
+
+* ---- Alignment with the sequence ----------------------------------------------------
+unlet tready
+meas tran tready when v(ready)=$&vhalf rise=1
+if abs(tready - nwakev * perv) > 3n
+  echo "Error: residue: ready rose at $&tready s, not near $&nwakev periods"
+end
+let tsample = vector(8)
+let convert_k = 0
+while convert_k < 8
+  let convert_fall = convert_k + 1
+  unlet convert_t
+  meas tran convert_t when v(xdut.p2)=$&vhalf fall=$&convert_fall
+  let tsample[convert_k] = convert_t
+  if abs(convert_t - (nwakev + 1 + convert_k) * perv) > 3n
+    echo "Error: residue: phase 2 of conversion $&convert_fall fell at $&convert_t s"
+  end
+  let convert_k = convert_k + 1
+end
+compose ideal values 0.8 (-0.8) 0.8 (-0.8) 0.6 (-0.6) 0 (-0.2)
+let vres = v(outp) - v(outn)
+
+* ---- Power over the eight conversions --------------------------------------------------
+let isup = -i(vdda) - i(vddd)
+let tp0 = nwakev * perv
+let tp1 = (nwakev + 8) * perv
+.endc
+.include meas/residue.inc
+.include meas/power.inc

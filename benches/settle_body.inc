@@ -1,0 +1,77 @@
+* ==============================================================================
+* settle_body.inc  1.6 V output steps in a held phase 2
+* ==============================================================================
+* The including deck sets per, lowmode and tfin (where the final value is
+* read). After wake-up one conversion samples a zero input at nwake per and
+* clk then stays low, so phase 2 is held. Unit capacitor 0 sits at refp (k = +1,
+* output -0.8 V), moves to refn through its own switch at te1 (k = -1, +0.8 V)
+* and back at te2.
+
+.include stage.inc
+.param nwake = {5+lowmode}
+
+* ---- Supplies and references ---------------------------------------------------
+vdda     vdda    0  {vdd}
+vddd     vddd    0  {vdd}
+vrefsup  refsup  0  {vdd}
+vrefp_s  refp_s  0  1.3
+vrefn_s  refn_s  0  0.5
+vvcm_s   vcm_s   0  0.9
+rrefp    refp_s  refp  20
+rrefn    refn_s  refn  20
+rvcm     vcm_s   vcm   20
+iref     refsup  iref  {20u*iref_scale}
+
+* ---- Clock, power-down, mode ---------------------------------------------------
+vclk_s   clk_s   0  pulse(0 {vdd} 0 200p 200p {per/2-200p} {per} {nwake+1})
+rclk     clk_s   clk   50
+vpd_s    pd_s    0  pwl(0 {vdd} {1.5*per} {vdd} {1.5*per+200p} 0)
+rpd      pd_s    pd    50
+vmode_s  mode_s  0  {lowmode*vdd}
+rmode    mode_s  mode  50
+
+* ---- Zero input, one capacitor stepped -------------------------------------------------
+.param te0 = {(nwake+0.5)*per+0.5n}
+.param te1 = {(nwake+0.5)*per+tfin}
+.param te2 = {te1+tfin+10n}
+vinp_s inp_s 0 0.9
+vinn_s inn_s 0 0.9
+rinp inp_s inp 50
+rinn inn_s inn 50
+vup0_s up0_s 0 pwl(0 0 {te0} 0 {te0+200p} {vdd} {te1} {vdd} {te1+200p} 0 {te2} 0 {te2+200p} {vdd})
+vdn0_s dn0_s 0 pwl(0 0 {te1} 0 {te1+200p} {vdd} {te2} {vdd} {te2+200p} 0)
+rup0 up0_s up0 50
+rdn0 dn0_s dn0 50
+rup1 0 up1 50
+rup2 0 up2 50
+rup3 0 up3 50
+rdn1 0 dn1 50
+rdn2 0 dn2 50
+rdn3 0 dn3 50
+
+* ---- Stage and the next stage's sampling capacitors --------------------------------
+xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
++ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.csparam tstop = {te2+tfin+5n}
+.csparam vhalf = {vdd/2}
+.csparam tfinv = {tfin}
+
+.control
+save v(outp) v(outn) v(up0) v(dn0)
+tran 0.1n $&tstop 0 0.1n
+
+unlet tedge_a
+unlet tedge_b
+meas tran tedge_a when v(dn0)=$&vhalf rise=1
+meas tran tedge_b when v(up0)=$&vhalf rise=2
+let tedge = vector(2)
+let tedge[0] = tedge_a
+let tedge[1] = tedge_b
+compose target values 0.8 (-0.8)
+let tfinal = tfinv
+let vd = v(outp) - v(outn)
+.endc
+.include meas/settle.inc

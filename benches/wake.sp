@@ -1,0 +1,68 @@
+wake  Towpath-MDAC wake-up from zero bias, full mode
+* ==============================================================================
+* wake.sp  power-down release to ready, first conversion checked
+* ==============================================================================
+* Every node starts at 0 V. The supplies ramp with pd high and the clock
+* stopped; pd is held 20 us, the clock restarts two periods before pd falls,
+* and four equal conversions (input +0.2 V, k = 0) follow ready.
+.param per = 50n
+.param trel = 20u
+.param iref_scale = 1
+.param vdd = 1.8
+.include stage.inc
+
+* ---- Supplies ramped from zero ----------------------------------------------------
+vdda     vdda    0  pwl(0 0 200n {vdd})
+vddd     vddd    0  pwl(0 0 200n {vdd})
+vrefsup  refsup  0  pwl(0 0 200n {vdd})
+vrefp_s  refp_s  0  pwl(0 0 200n 1.3)
+vrefn_s  refn_s  0  pwl(0 0 200n 0.5)
+vvcm_s   vcm_s   0  pwl(0 0 200n 0.9)
+rrefp    refp_s  refp  20
+rrefn    refn_s  refn  20
+rvcm     vcm_s   vcm   20
+iref     refsup  iref  pwl(0 0 200n {20u*iref_scale})
+
+* ---- Clock restarted two periods before release ------------------------------------
+vclk_s   clk_s   0  pulse(0 {vdd} {trel-2.5*per} 200p 200p {per/2-200p} {per})
+rclk     clk_s   clk   50
+vpd_s    pd_s    0  pwl(0 0 200n {vdd} {trel} {vdd} {trel+200p} 0)
+rpd      pd_s    pd    50
+rmode    0       mode  50
+
+* ---- Input +0.2 V, no decision -------------------------------------------------------
+vinp_s inp_s 0 pwl(0 0 200n 1.0)
+vinn_s inn_s 0 pwl(0 0 200n 0.8)
+rinp inp_s inp 50
+rinn inn_s inn 50
+rup0 0 up0 50
+rup1 0 up1 50
+rup2 0 up2 50
+rup3 0 up3 50
+rdn0 0 dn0 50
+rdn1 0 dn1 50
+rdn2 0 dn2 50
+rdn3 0 dn3 50
+
+* ---- Stage and the next stage's sampling capacitors --------------------------------
+xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
++ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.csparam tstop = {trel+9*per}
+.csparam vhalfv = {vdd/2}
+
+.control
+save v(outp) v(outn) v(ready) v(pd) v(xdut.p2)
+tran 0.1n $&tstop 0 2n uic
+let vpd = v(pd)
+let vready = v(ready)
+let vphase2 = v(xdut.p2)
+let vres = v(outp) - v(outn)
+let vhalf = vhalfv
+let tdelay = 20n
+let nlater = 4
+.endc
+.include meas/wake.inc
+.end

@@ -1,0 +1,144 @@
+.. ==============================================================================
+.. design_review.rst  findings against the plan and how each is covered
+.. ==============================================================================
+
+Towpath-MDAC design review
+=========================
+
+1. Findings
+-----------
+
+The plan of the stage was read against its specification before any circuit
+was drawn, by working concrete cases through it by hand: headroom, range,
+stability and start-up at the worst corner, the sequencer's orders of events,
+and the CPU time of the longest run. A second reading of the plan added three
+cases (R1 to R3). Each finding that held is listed below with its failing
+case, its severity, its fix and the bench or row that covers it. No limit of
+the specification was eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - A settling step from -0.8 V asked for -2.4 V, beyond both rails, and a
+       clipped output can still print a short settling time.
+     - high
+     - Zero input, one unit capacitor moved from refp to refn and back, so the
+       output steps between -0.8 V and +0.8 V. The deck fails when a final
+       value is more than 10 mV from its target.
+     - settle_full, settle_low (both directions)
+   * - DR2
+     - A 1 TOhm hold of the held phase 2 fights the 1 pS junction gmin, so the
+       summing nodes solve near 0.45 V with the input pair off. Both loops are
+       open at DC.
+     - high
+     - Both loops closed at DC by noiseless 1 GOhm paths in series with the
+       voltages found in transient, gmin a thousand times lower, T0 read at
+       10 kHz, and the deck fails when the operating point's output is more
+       than 1 mV off.
+     - loop_full, loop_low, noise
+   * - DR3
+     - With pd holding phase 1, no bootstrap capacitor charges, so the input,
+       vcmi, short and CMFB switches stay off after a start from zero.
+     - high
+     - pd opens every switch (both phases low), so every bootstrap capacitor
+       charges through power-down. Phase 1 first closes at the edge that starts
+       the wake count.
+     - wake (from every node at 0 V, pd held 20 us), sequencer test (no phase
+       enabled while pd is high)
+   * - DR4
+     - The charge frozen on the summing nodes in phase 1 gives kT C_X/Cf^2 at
+       the output, about 611 uV at 85 C, which a .noise of the held phase 2
+       does not see.
+     - medium
+     - None to the design. The row is the closed-loop phase-2 noise; the noise
+       bench prints the sampled term and the total beside it, and the datasheet
+       gives both.
+     - noise
+   * - DR5
+     - With only the outputs shorted in phase 1, the first-stage outputs split
+       by A1 Vos and push a cascode into triode at ss_cold.
+     - medium
+     - The first-stage outputs are shorted in phase 1 as well, inside tp_core.
+     - offset (prints the first-stage split), residue_mismatch
+   * - DR6
+     - At F = 0.165, 66 dB gives 0.303 % gain error, and the swing ends and
+       85 C cost 8 to 9 dB of a 72 dB design.
+     - high
+     - A0 of at least 77 dB at tt mid-rail and 68 dB at +-0.8 V, ss_hot; the
+       output PMOS at Vdsat + 150 mV at 1.3 V.
+     - loop_full, loop_low (a0_db, gain_err_pct)
+   * - DR7
+     - The phase-margin budget was spent twice; about 53 deg remained at ff,
+       1.9 V, -40 C.
+     - high
+     - Second pole at least 2.6 f_u, Rc near 1.5/gm2, in-loop switch poles
+       above 15 f_u, gm1 at least 2.9 mS with Cc = 600 fF, and ff_cold as a
+       fifth corner.
+     - loop_full, loop_low (pm_dm_deg, pm_cm_deg) at every corner
+   * - DR8
+     - A class-A output stage at 180 uA falls at 160 V/us while it rises at
+       264 V/us, so the output common mode runs away during a large step.
+     - high
+     - Each output stage carries at least I_tail/2 (C2+Cc)/Cc (380 uA full,
+       95 uA low).
+     - settle_full at ss_cold and ss_hot, pm_cm_full
+   * - DR9
+     - The noise budget was given to the first stage alone; the sum reached 465
+       to 472 uV at ff_hot.
+     - high
+     - Cc = 600 fF, first stage at most 380 uV, phase-2 switches at most
+       300 Ohm at 85 C, the budget kept as a sum.
+     - noise at ff_hot and ss_hot
+   * - DR10
+     - A mode change on a falling clk edge dropped every current inside phase 2
+       with ready still high.
+     - medium
+     - tp_seq registers mode and applies it only at the edge where it drops
+       ready, then runs the wake count.
+     - sequencer test (mode changes in either phase), mode_switch
+   * - DR11
+     - A boost landing on outp = 1.3 V while outn is 0.5 V puts 2.5 V across a
+       1.8 V gate oxide at ff_hot.
+     - medium
+     - Every bootstrapped switch closes in two steps: the plain gate drive
+       first, the boost after a delay.
+     - residue_full at ff_hot (boot_stress row)
+   * - DR12
+     - With the sense capacitors held across vcm and vbcm, the output common
+       mode may drift to a rail (open risk).
+     - medium
+     - The precharge ends one period before ready, so the loop settles with
+       the outputs shorted.
+     - wake (err_mv)
+   * - R1
+     - In .op the bootstrap capacitors are open, so a closed vcm switch's gate
+       falls to about vdda and its resistance rises fivefold, adding about
+       10 deg of false phase lead at ff_cold.
+     - high
+     - The loop and noise decks also hold each bootstrap capacitor of a closed
+       switch at its transient voltage, and fail when a closed switch's Vgs
+       differs from its transient value.
+     - loop_full, loop_low, noise
+   * - R2
+     - No rule ordered the clock change and the mode change, so a conversion
+       at 20 MS/s could run on low-mode current with ready high.
+     - medium
+     - Usage rule: clk runs at 5 MHz from before low current starts until
+       ready has dropped on leaving low-power mode. The mode_switch bench
+       changes the mode both ways with its clock change.
+     - mode_switch
+   * - R3
+     - Decisions had no set-up or hold time. A decision registered on the
+       rising clk edge changed the references just as the next stage sampled.
+     - medium
+     - Decisions are valid by 0.5 ns after clk falls, phase 2 rises at least
+       1 ns after clk falls, and tp_sc latches them from the rising clk edge,
+       ahead of the fall of phase 2, until clk falls again.
+     - residue_full, residue_low (decisions at their latest valid time)
