@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main build cases test signoff clean
+.PHONY: all main build generated cases test signoff clean
 
 # ---- Main bench: residue at 20 MS/s, typical corner --------------------------------
 all: main
@@ -13,10 +13,15 @@ main: build
 	$(SIGNOFF) sim signoff/towpath.toml residue_full --corner tt
 
 # ---- Build from source ---------------------------------------------------------------
-build: build/tp_seq.spice benches/mode_switch.sp
+build: build/tp_seq.spice
 
-benches/mode_switch.sp: benches/gen_mode_switch.py
-	python3 $<
+# Generated decks are committed; this checks that they match their generators.
+generated:
+	@mkdir -p build/generated
+	python3 benches/gen_mode_switch.py build/generated/mode_switch.sp
+	python3 benches/gen_boot_pairs.py build/generated/boot_pairs.inc
+	diff -u benches/mode_switch.sp build/generated/mode_switch.sp
+	diff -u benches/boot_pairs.inc build/generated/boot_pairs.inc
 
 include mk/seq.mk
 
@@ -27,7 +32,7 @@ cases:
 signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-test: build cases seq-test signoff
+test: build generated cases seq-test signoff
 
 clean:
 	rm -rf build

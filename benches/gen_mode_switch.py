@@ -4,28 +4,33 @@
 # ==============================================================================
 """Writes benches/mode_switch.sp: the stage taken from full mode to low-power
 mode and back, each clock change ordered as the datasheet's usage rule asks."""
+import sys
 from pathlib import Path
 
 EDGE = 0.2  # ns
 
 # ---- Clock edges (ns) ----------------------------------------------------------
+# mode is sampled at the first rising edge after it moves and reaches the bias
+# at the second, where ready drops. The clock runs at 5 MHz from the fall after
+# the first of those edges on entering low-power mode, and until the second on
+# leaving it.
 rises, falls = [], []
-for k in range(10):              # 20 MHz up to the mode raise
+for k in range(10):              # 20 MHz: wake, then conversions from 250 ns
     rises.append(50.0 * k)
     falls.append(50.0 * k + 25)
-for k in range(8):               # 5 MHz from 575 ns, low current from its first edge
+for k in range(9):               # 5 MHz: low current from 575 ns
     rises.append(575.0 + 200 * k)
+for k in range(8):
     falls.append(675.0 + 200 * k)
-falls.pop()                      # leave low mode at the fall of 1875 ns, rise at 1975 ns
-for k in range(7):               # 20 MHz once ready has dropped
-    falls.append(2000.0 + 50 * k)
-    rises.append(2025.0 + 50 * k)
+for k in range(7):               # 20 MHz once ready has dropped at 2175 ns
+    falls.append(2200.0 + 50 * k)
+    rises.append(2225.0 + 50 * k)
 rises.sort()
 falls.sort()
-t_mode_up, t_mode_down, t_stop = 475.0, 1875.0, 2335.0
+t_mode_up, t_mode_down, t_stop = 425.0, 1875.0, 2535.0
 
 # ---- Conversions taken with ready high --------------------------------------------
-starts = [250.0, 300, 350, 400, 450, 1175, 1375, 1575, 1775, 2125, 2175, 2225, 2275]
+starts = [250.0, 300, 350, 400, 450, 1175, 1375, 1575, 1775, 1975, 2325, 2375, 2425, 2475]
 patterns = [(0.2, {}, 0.8), (-0.2, {}, -0.8), (0.4, {0: 1}, 0.8), (-0.4, {0: -1}, -0.8)]
 
 
@@ -144,4 +149,4 @@ lines += [
     ".include meas/residue.inc",
     ".end",
 ]
-Path(__file__).with_name("mode_switch.sp").write_text("\n".join(lines) + "\n")
+Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("mode_switch.sp")).write_text("\n".join(lines) + "\n")

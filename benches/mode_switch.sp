@@ -35,45 +35,48 @@ vclk_s clk_s 0 pwl(0.0n 0 0.2n {vdd} 25.0n {vdd} 25.2n 0
 + 1375.0n 0 1375.2n {vdd} 1475.0n {vdd} 1475.2n 0
 + 1575.0n 0 1575.2n {vdd} 1675.0n {vdd} 1675.2n 0
 + 1775.0n 0 1775.2n {vdd} 1875.0n {vdd} 1875.2n 0
-+ 1975.0n 0 1975.2n {vdd} 2000.0n {vdd} 2000.2n 0
-+ 2025.0n 0 2025.2n {vdd} 2050.0n {vdd} 2050.2n 0
-+ 2075.0n 0 2075.2n {vdd} 2100.0n {vdd} 2100.2n 0
-+ 2125.0n 0 2125.2n {vdd} 2150.0n {vdd} 2150.2n 0
++ 1975.0n 0 1975.2n {vdd} 2075.0n {vdd} 2075.2n 0
 + 2175.0n 0 2175.2n {vdd} 2200.0n {vdd} 2200.2n 0
 + 2225.0n 0 2225.2n {vdd} 2250.0n {vdd} 2250.2n 0
 + 2275.0n 0 2275.2n {vdd} 2300.0n {vdd} 2300.2n 0
-+ 2325.0n 0 2325.2n {vdd})
++ 2325.0n 0 2325.2n {vdd} 2350.0n {vdd} 2350.2n 0
++ 2375.0n 0 2375.2n {vdd} 2400.0n {vdd} 2400.2n 0
++ 2425.0n 0 2425.2n {vdd} 2450.0n {vdd} 2450.2n 0
++ 2475.0n 0 2475.2n {vdd} 2500.0n {vdd} 2500.2n 0
++ 2525.0n 0 2525.2n {vdd})
 rclk   clk_s clk 50
 vpd_s  pd_s  0 pwl(0 {vdd} 75n {vdd} 75.2n 0)
 rpd    pd_s  pd 50
-vmode_s mode_s 0 pwl(0.0n 0 475.0n 0 475.2n {vdd} 1875.0n {vdd}
+vmode_s mode_s 0 pwl(0.0n 0 425.0n 0 425.2n {vdd} 1875.0n {vdd}
 + 1875.2n 0)
 rmode  mode_s mode 50
 vinp_s inp_s 0 pwl(0.0n 0.9 227.0n 0.9 227.2n 1 277.0n 1
 + 277.2n 0.8 327.0n 0.8 327.2n 1.1 377.0n 1.1
 + 377.2n 0.7 427.0n 0.7 427.2n 1 1077.0n 1
 + 1077.2n 0.8 1277.0n 0.8 1277.2n 1.1 1477.0n 1.1
-+ 1477.2n 0.7 1677.0n 0.7 1677.2n 1 2102.0n 1
-+ 2102.2n 0.8 2152.0n 0.8 2152.2n 1.1 2202.0n 1.1
-+ 2202.2n 0.7 2252.0n 0.7 2252.2n 1)
++ 1477.2n 0.7 1677.0n 0.7 1677.2n 1 1877.0n 1
++ 1877.2n 0.8 2302.0n 0.8 2302.2n 1.1 2352.0n 1.1
++ 2352.2n 0.7 2402.0n 0.7 2402.2n 1 2452.0n 1
++ 2452.2n 0.8)
 vinn_s inn_s 0 pwl(0.0n 0.9 227.0n 0.9 227.2n 0.8 277.0n 0.8
 + 277.2n 1 327.0n 1 327.2n 0.7 377.0n 0.7
 + 377.2n 1.1 427.0n 1.1 427.2n 0.8 1077.0n 0.8
 + 1077.2n 1 1277.0n 1 1277.2n 0.7 1477.0n 0.7
-+ 1477.2n 1.1 1677.0n 1.1 1677.2n 0.8 2102.0n 0.8
-+ 2102.2n 1 2152.0n 1 2152.2n 0.7 2202.0n 0.7
-+ 2202.2n 1.1 2252.0n 1.1 2252.2n 0.8)
++ 1477.2n 1.1 1677.0n 1.1 1677.2n 0.8 1877.0n 0.8
++ 1877.2n 1 2302.0n 1 2302.2n 0.7 2352.0n 0.7
++ 2352.2n 1.1 2402.0n 1.1 2402.2n 0.8 2452.0n 0.8
++ 2452.2n 1)
 rinp   inp_s inp 50
 rinn   inn_s inn 50
 vup0_s up0_s 0 pwl(0.0n 0 375.5n 0 375.7n {vdd} 425.5n {vdd}
 + 425.7n 0 1475.5n 0 1475.7n {vdd} 1675.5n {vdd}
-+ 1675.7n 0 2200.5n 0 2200.7n {vdd} 2250.5n {vdd}
-+ 2250.7n 0)
++ 1675.7n 0 2350.5n 0 2350.7n {vdd} 2400.5n {vdd}
++ 2400.7n 0)
 rup0 up0_s up0 50
 vdn0_s dn0_s 0 pwl(0.0n 0 425.5n 0 425.7n {vdd} 475.5n {vdd}
 + 475.7n 0 1675.5n 0 1675.7n {vdd} 1875.5n {vdd}
-+ 1875.7n 0 2250.5n 0 2250.7n {vdd} 2300.5n {vdd}
-+ 2300.7n 0)
++ 1875.7n 0 2400.5n 0 2400.7n {vdd} 2450.5n {vdd}
++ 2450.7n 0)
 rdn0 dn0_s dn0 50
 vup1_s up1_s 0 pwl(0.0n 0)
 rup1 up1_s up1 50
@@ -97,10 +100,10 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 .control
 save v(outp) v(outn) v(ready) v(xdut.p2)
-tran 0.1n 2335n 0 0.2n
-let tsample = vector(13)
+tran 0.1n 2535n 0 0.2n
+let tsample = vector(14)
 let switch_k = 0
-while switch_k < 13
+while switch_k < 14
   let switch_n = switch_k + 1
   unlet switch_rise
   unlet switch_fall
@@ -115,7 +118,7 @@ while switch_k < 13
   let tsample[switch_k] = switch_fall
   let switch_k = switch_k + 1
 end
-compose ideal values 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8
+compose ideal values 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8)
 let vres = v(outp) - v(outn)
 .endc
 .include meas/residue.inc

@@ -97,10 +97,11 @@ xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 .csparam nwakev = {nwake}
 .csparam perv  = {per}
 .csparam vhalf = {vdd/2}
-.csparam vsup  = {vdd}
+.csparam vsupv = {vdd}
+
+.save v(outp) v(outn) v(ready) v(xdut.p2) i(vdda) i(vddd)
 
 .control
-save v(outp) v(outn) v(ready) v(xdut.p2) i(vdda) i(vddd)
 tran 0.1n $&tstop 0 0.2n
 
 * ---- Alignment with the sequence ----------------------------------------------------
@@ -128,6 +129,11 @@ let vres = v(outp) - v(outn)
 let isup = -i(vdda) - i(vddd)
 let tp0 = nwakev * perv
 let tp1 = (nwakev + 8) * perv
+let vsup = vsupv
 .endc
 .include meas/residue.inc
 .include meas/power.inc
+
+* ---- Gate-oxide stress of the bootstrapped switches ------------------------------------
+.include boot_pairs.inc
+.include meas/stress.inc

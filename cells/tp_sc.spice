@@ -1,6 +1,8 @@
 * ============================================================================
 * tp_sc.spice  unit capacitors, Cf, sampling and reference switches
 * ============================================================================
+* PMOS logic devices are drawn at L = 0.18 um: at 0.15 um an off device leaks
+* about 30 nA at ff and 85 C, which the power-down current cannot afford.
 
 .subckt tp_sc vdda vssa inp inn refp refn vcm vcmi sump sumn outp outn p1 p1b
 + p1e p1eb p2 p2b dlat dec_up0 dec_up1 dec_up2 dec_up3 dec_dn0 dec_dn1 dec_dn2 dec_dn3
@@ -71,203 +73,203 @@ xcmn3    vdda vssa vcm  bn3  selc3 tp_bootsw
 * Each select also needs p1b, which keeps phase 2 switches open in phase 1;
 * dec_dn is ignored when dec_up is also set, so refp and refn never meet.
 * latch clock
-xdlp     dlatb   dlat    vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94 ; drives 32 latch gates
+xdlp     dlatb   dlat    vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94 ; drives 32 latch gates
 xdln     dlatb   dlat    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 0
 xlu0ti   lu0x    dlatb     dec_up0 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42 ; transparent while clk low
-xlu0tj   lu0x    dlat      dec_up0 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu0ap   uqb0    lu0x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu0tj   lu0x    dlat      dec_up0 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu0ap   uqb0    lu0x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu0an   uqb0    lu0x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu0bp   uq0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu0bp   uq0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu0bn   uq0     uqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu0fi   lu0x    dlat      uq0     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu0fj   lu0x    dlatb     uq0     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu0fj   lu0x    dlatb     uq0     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld0ti   ld0x    dlatb     dec_dn0 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld0tj   ld0x    dlat      dec_dn0 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld0ap   dqb0    ld0x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld0tj   ld0x    dlat      dec_dn0 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld0ap   dqb0    ld0x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld0an   dqb0    ld0x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld0bp   dq0     dqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld0bp   dq0     dqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld0bn   dq0     dqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld0fi   ld0x    dlat      dq0     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld0fj   ld0x    dlatb     dq0     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xgu0p0   nu0     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu0p1   nu0     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu0p2   nu0     uq0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld0fj   ld0x    dlatb     dq0     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xgu0p0   nu0     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu0p1   nu0     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu0p2   nu0     uq0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu0n0   nu0     p2      gu0s0   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu0n1   gu0s0   p1b     gu0s1   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu0n2   gu0s1   uq0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xbu0p    selu0   nu0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58 ; 8 um NMOS gate
+xbu0p    selu0   nu0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58 ; 8 um NMOS gate
 xbu0n    selu0   nu0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcu0p    selub0  selu0   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58 ; 26 um PMOS gate
+xcu0p    selub0  selu0   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58 ; 26 um PMOS gate
 xcu0n    selub0  selu0   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgd0p0   nd0     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd0p1   nd0     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd0p2   nd0     dq0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd0p3   nd0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd0p0   nd0     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd0p1   nd0     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd0p2   nd0     dq0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd0p3   nd0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgd0n0   nd0     p2      gd0s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd0n1   gd0s0   p1b     gd0s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd0n2   gd0s1   dq0     gd0s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd0n3   gd0s2   uqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbd0p    seld0   nd0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbd0p    seld0   nd0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbd0n    seld0   nd0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcd0p    seldb0  seld0   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcd0p    seldb0  seld0   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcd0n    seldb0  seld0   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgc0p0   nc0     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc0p1   nc0     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc0p2   nc0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc0p3   nc0     dqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc0p0   nc0     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc0p1   nc0     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc0p2   nc0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc0p3   nc0     dqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgc0n0   nc0     p2      gc0s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc0n1   gc0s0   p1b     gc0s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc0n2   gc0s1   uqb0    gc0s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc0n3   gc0s2   dqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc0p    selc0   nc0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xbc0p    selc0   nc0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc0n    selc0   nc0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 1
 xlu1ti   lu1x    dlatb     dec_up1 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu1tj   lu1x    dlat      dec_up1 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu1ap   uqb1    lu1x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu1tj   lu1x    dlat      dec_up1 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu1ap   uqb1    lu1x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu1an   uqb1    lu1x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu1bp   uq1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu1bp   uq1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu1bn   uq1     uqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu1fi   lu1x    dlat      uq1     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu1fj   lu1x    dlatb     uq1     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu1fj   lu1x    dlatb     uq1     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld1ti   ld1x    dlatb     dec_dn1 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld1tj   ld1x    dlat      dec_dn1 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld1ap   dqb1    ld1x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld1tj   ld1x    dlat      dec_dn1 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld1ap   dqb1    ld1x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld1an   dqb1    ld1x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld1bp   dq1     dqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld1bp   dq1     dqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld1bn   dq1     dqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld1fi   ld1x    dlat      dq1     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld1fj   ld1x    dlatb     dq1     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xgu1p0   nu1     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu1p1   nu1     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu1p2   nu1     uq1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld1fj   ld1x    dlatb     dq1     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xgu1p0   nu1     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu1p1   nu1     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu1p2   nu1     uq1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu1n0   nu1     p2      gu1s0   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu1n1   gu1s0   p1b     gu1s1   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu1n2   gu1s1   uq1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xbu1p    selu1   nu1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbu1p    selu1   nu1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbu1n    selu1   nu1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcu1p    selub1  selu1   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcu1p    selub1  selu1   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcu1n    selub1  selu1   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgd1p0   nd1     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd1p1   nd1     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd1p2   nd1     dq1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd1p3   nd1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd1p0   nd1     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd1p1   nd1     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd1p2   nd1     dq1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd1p3   nd1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgd1n0   nd1     p2      gd1s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd1n1   gd1s0   p1b     gd1s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd1n2   gd1s1   dq1     gd1s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd1n3   gd1s2   uqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbd1p    seld1   nd1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbd1p    seld1   nd1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbd1n    seld1   nd1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcd1p    seldb1  seld1   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcd1p    seldb1  seld1   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcd1n    seldb1  seld1   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgc1p0   nc1     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc1p1   nc1     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc1p2   nc1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc1p3   nc1     dqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc1p0   nc1     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc1p1   nc1     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc1p2   nc1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc1p3   nc1     dqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgc1n0   nc1     p2      gc1s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc1n1   gc1s0   p1b     gc1s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc1n2   gc1s1   uqb1    gc1s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc1n3   gc1s2   dqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc1p    selc1   nc1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xbc1p    selc1   nc1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc1n    selc1   nc1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 2
 xlu2ti   lu2x    dlatb     dec_up2 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu2tj   lu2x    dlat      dec_up2 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu2ap   uqb2    lu2x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu2tj   lu2x    dlat      dec_up2 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu2ap   uqb2    lu2x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu2an   uqb2    lu2x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu2bp   uq2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu2bp   uq2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu2bn   uq2     uqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu2fi   lu2x    dlat      uq2     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu2fj   lu2x    dlatb     uq2     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu2fj   lu2x    dlatb     uq2     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld2ti   ld2x    dlatb     dec_dn2 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld2tj   ld2x    dlat      dec_dn2 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld2ap   dqb2    ld2x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld2tj   ld2x    dlat      dec_dn2 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld2ap   dqb2    ld2x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld2an   dqb2    ld2x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld2bp   dq2     dqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld2bp   dq2     dqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld2bn   dq2     dqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld2fi   ld2x    dlat      dq2     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld2fj   ld2x    dlatb     dq2     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xgu2p0   nu2     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu2p1   nu2     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu2p2   nu2     uq2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld2fj   ld2x    dlatb     dq2     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xgu2p0   nu2     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu2p1   nu2     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu2p2   nu2     uq2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu2n0   nu2     p2      gu2s0   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu2n1   gu2s0   p1b     gu2s1   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu2n2   gu2s1   uq2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xbu2p    selu2   nu2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbu2p    selu2   nu2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbu2n    selu2   nu2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcu2p    selub2  selu2   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcu2p    selub2  selu2   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcu2n    selub2  selu2   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgd2p0   nd2     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd2p1   nd2     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd2p2   nd2     dq2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd2p3   nd2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd2p0   nd2     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd2p1   nd2     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd2p2   nd2     dq2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd2p3   nd2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgd2n0   nd2     p2      gd2s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd2n1   gd2s0   p1b     gd2s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd2n2   gd2s1   dq2     gd2s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd2n3   gd2s2   uqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbd2p    seld2   nd2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbd2p    seld2   nd2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbd2n    seld2   nd2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcd2p    seldb2  seld2   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcd2p    seldb2  seld2   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcd2n    seldb2  seld2   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgc2p0   nc2     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc2p1   nc2     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc2p2   nc2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc2p3   nc2     dqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc2p0   nc2     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc2p1   nc2     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc2p2   nc2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc2p3   nc2     dqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgc2n0   nc2     p2      gc2s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc2n1   gc2s0   p1b     gc2s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc2n2   gc2s1   uqb2    gc2s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc2n3   gc2s2   dqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc2p    selc2   nc2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xbc2p    selc2   nc2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc2n    selc2   nc2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 3
 xlu3ti   lu3x    dlatb     dec_up3 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu3tj   lu3x    dlat      dec_up3 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu3ap   uqb3    lu3x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu3tj   lu3x    dlat      dec_up3 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu3ap   uqb3    lu3x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu3an   uqb3    lu3x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu3bp   uq3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xlu3bp   uq3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu3bn   uq3     uqb3    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu3fi   lu3x    dlat      uq3     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu3fj   lu3x    dlatb     uq3     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu3fj   lu3x    dlatb     uq3     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld3ti   ld3x    dlatb     dec_dn3 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld3tj   ld3x    dlat      dec_dn3 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld3ap   dqb3    ld3x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld3tj   ld3x    dlat      dec_dn3 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld3ap   dqb3    ld3x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld3an   dqb3    ld3x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld3bp   dq3     dqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld3bp   dq3     dqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld3bn   dq3     dqb3    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld3fi   ld3x    dlat      dq3     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld3fj   ld3x    dlatb     dq3     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xgu3p0   nu3     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu3p1   nu3     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgu3p2   nu3     uq3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xld3fj   ld3x    dlatb     dq3     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xgu3p0   nu3     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu3p1   nu3     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgu3p2   nu3     uq3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu3n0   nu3     p2      gu3s0   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu3n1   gu3s0   p1b     gu3s1   vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgu3n2   gu3s1   uq3     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xbu3p    selu3   nu3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbu3p    selu3   nu3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbu3n    selu3   nu3     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcu3p    selub3  selu3   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcu3p    selub3  selu3   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcu3n    selub3  selu3   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgd3p0   nd3     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd3p1   nd3     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd3p2   nd3     dq3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgd3p3   nd3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd3p0   nd3     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd3p1   nd3     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd3p2   nd3     dq3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgd3p3   nd3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgd3n0   nd3     p2      gd3s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd3n1   gd3s0   p1b     gd3s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd3n2   gd3s1   dq3     gd3s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgd3n3   gd3s2   uqb3    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbd3p    seld3   nd3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xbd3p    seld3   nd3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.18 ad=0.58   as=0.58   pd=4.58   ps=4.58
 xbd3n    seld3   nd3     vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xcd3p    seldb3  seld3   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcd3p    seldb3  seld3   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
 xcd3n    seldb3  seld3   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xgc3p0   nc3     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc3p1   nc3     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc3p2   nc3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xgc3p3   nc3     dqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc3p0   nc3     p2      vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc3p1   nc3     p1b     vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc3p2   nc3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xgc3p3   nc3     dqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xgc3n0   nc3     p2      gc3s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc3n1   gc3s0   p1b     gc3s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc3n2   gc3s1   uqb3    gc3s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc3n3   gc3s2   dqb3    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc3p    selc3   nc3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xbc3p    selc3   nc3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc3n    selc3   nc3     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 
 * ---- wire -------------------------------------------------------------------

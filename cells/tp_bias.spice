@@ -1,0 +1,83 @@
+* ============================================================================
+* tp_bias.spice  ratioed cascode bias, mode and power-down
+* ============================================================================
+* Every branch is driven from iref through mirrors and no loop is self-biased,
+* so the block needs no start-up circuit.
+
+.subckt tp_bias vdda vssa iref lowp bias_pd vbn vbcn vbcp vbp vbn2 vbcm vcmi
+
+* ---- control inverters -----------------------------------------------------
+xipdp  pdb   bias_pd vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xipdn  pdb   bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xilop  lowb  lowp  vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xilon  lowb  lowp  vssa  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- reference -------------------------------------------------------------
+xref   iref  pdb   vbn   vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                                 ; pass, 20 mV drop at 20 uA
+xdump  iref  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                               ; power-down: iref to vssa
+xd1    vbn   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58                                  ; tail density, 2.5 uA/um
+xd1x   vbnx  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=24 l=1 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16                            ; low mode: three more fingers
+xsd1   vbn   lowp  vbnx  vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- vbp: stage-1 load gate ------------------------------------------------
+* The replica carries its own cascode, so its drain sits where the load's does.
+xm2    vbp   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    ; 10 uA
+xd2c   vbp   vbcp  w2    vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                                 ; cascode density
+xd2    w2    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; load density
+
+* ---- vbn2: output load gate ------------------------------------------------
+xm3    w3    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; 10 uA
+xm3c   vbn2  vbcp  w3    vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3    vbn2  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58                              ; output load density
+
+* ---- vbcn: NMOS cascode gate -----------------------------------------------
+* The bottom device sits in triode and sets the input-pair drain. Three of its
+* four fingers leave in low mode, so that drain stays put at a quarter current.
+xm4    w4    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; 10 uA
+xm4c   vbcn  vbcp  w4    vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdcn   vbcn  vbcn  ycn   vssa sky130_fd_pr__nfet_01v8 w=1.2 l=0.25 ad=0.348 as=0.348 pd=2.98 ps=2.98                             ; cascode density
+xycn   ycn   vbcn  vssa  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=7.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                           ; ycn near 0.42 V
+xycx   ycx   vbcn  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.26 l=7.5 nf=3 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
+xsycn  ycn   lowb  ycx   vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- vcmi: input replica over tail replica ---------------------------------
+xm5    w5    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76                        ; 20 uA, recharges the summing nodes
+xm5c   vcmi  vbcp  w5    vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xdin   vcmi  vcmi  xt    vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.25 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76                       ; input-pair density
+xyt    xt    vcmi  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.1 l=2.4 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36                        ; xt near 0.2 V, as the tail node
+xytx   xtx   vcmi  vssa  vssa sky130_fd_pr__nfet_01v8 w=3.3 l=2.4 nf=6 ad=0.4785 as=0.638 pd=5.04 ps=6.72
+xsyt   xt    lowb  xtx   vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcdi   vcmi  vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                  ; 1 pF, absorbs the phase-1 charge
+
+* ---- vbcp: PMOS cascode gate -----------------------------------------------
+xm6    vbcp  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    ; 10 uA
+xdcp   vbcp  vbcp  ycp   vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                                 ; cascode density
+xycp   ycp   vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                                  ; vdda - ycp near 0.35 V
+xycpx  ycpx  vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+xsycp  ycp   lowp  ycpx  vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- vbcm: CMFB sense replica ----------------------------------------------
+xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    ; 10 uA
+xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78                              ; one sense finger
+xcdm   vbcm  vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                  ; 0.5 pF
+
+* ---- power-down clamps -----------------------------------------------------
+xcl1   vbn   bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl2   vbn2  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl3   vbcn  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl4   vcmi  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl5   vbp   pdb   vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl6   vbcp  pdb   vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcl7   vbcm  pdb   vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- wire ------------------------------------------------------------------
+cw1    vbn   vssa 5f
+cw2    vbp   vssa 5f
+cw3    vbn2  vssa 5f
+cw4    vbcn  vssa 5f
+cw5    vbcp  vssa 5f
+cw6    ycn   vssa 1f
+cw7    xt    vssa 1f
+cw8    ycp   vssa 1f
+
+.ends tp_bias
