@@ -87,6 +87,7 @@ lines = [
     ".param iref_scale = 1",
     ".param vdd = 1.8",
     ".include stage.inc",
+    ".option klu",
     "",
     "vdda     vdda    0  {vdd}",
     "vddd     vddd    0  {vdd}",

@@ -122,8 +122,8 @@ Vinit  init   0      dc 0 pwl(0 1 4n 1 4.2n 0)
 Bip    sump   vcmi   i = (v(sump) - v(vcmi))*v(init)*1m
 Bin    sumn   vcmi   i = (v(sumn) - v(vcmi))*v(init)*1m
 Vaid   aid    0      dc 1 pwl(0 0 1n 0)
-Bap    0      sump   i = v(aid)*10m*max(0, v(vcmi) - 0.1 - v(sump))
-Ban    0      sumn   i = v(aid)*10m*max(0, v(vcmi) - 0.1 - v(sumn))
+Bap    0      sump   i = v(aid)*10m*max(0, v(vcmi) - 0.25 - v(sump))
+Ban    0      sumn   i = v(aid)*10m*max(0, v(vcmi) - 0.25 - v(sumn))
 Bop    0      outp   i = v(aid)*10m*max(0, 0.35 - v(outp))
 Bon    0      outn   i = v(aid)*10m*max(0, 0.35 - v(outn))
 B1p    xcore.o1p 0   i = v(aid)*10m*max(0, v(xcore.o1p) - {vdd} + 0.35)
@@ -245,33 +245,265 @@ foreach k 1 0 -1
   set trg7 = "$&tr"
 
 * ---- held operating point ----------------------------------------------------
-* Leakage through each 1 Gohm path moves its capacitor by up to tens of mV, so
-* the sources are corrected once by the error of a first .op.
+* Leakage through a 1 Gohm path moves its capacitor by up to 0.2 V at ff_hot,
+* and grows steeply with the capacitor voltage. Each source is therefore moved
+* by secant steps until its capacitor holds the transient's voltage.
   op
-  let hold = $hv1 + $hv1 - (v(sump) - v(outp))
-  alter vhfp dc = $&hold
-  let hold = $hv2 + $hv2 - (v(sumn) - v(outn))
-  alter vhfn dc = $&hold
-  let hold = $hv3 + $hv3 - (v(outp) - v(xcore.xcmfb.sense))
-  alter vhsp dc = $&hold
-  let hold = $hv4 + $hv4 - (v(outn) - v(xcore.xcmfb.sense))
-  alter vhsn dc = $&hold
-  let hold = $hv5 + $hv5 - (v(xsc.xcmp0.top) - v(xsc.xcmp0.bot))
-  alter vhb0 dc = $&hold
-  let hold = $hv6 + $hv6 - (v(xsc.xcmn0.top) - v(xsc.xcmn0.bot))
-  alter vhb1 dc = $&hold
-  let hold = $hv7 + $hv7 - (v(xsc.xcmp1.top) - v(xsc.xcmp1.bot))
-  alter vhb2 dc = $&hold
-  let hold = $hv8 + $hv8 - (v(xsc.xcmn1.top) - v(xsc.xcmn1.bot))
-  alter vhb3 dc = $&hold
-  let hold = $hv9 + $hv9 - (v(xsc.xcmp2.top) - v(xsc.xcmp2.bot))
-  alter vhb4 dc = $&hold
-  let hold = $hv10 + $hv10 - (v(xsc.xcmn2.top) - v(xsc.xcmn2.bot))
-  alter vhb5 dc = $&hold
-  let hold = $hv11 + $hv11 - (v(xsc.xcmp3.top) - v(xsc.xcmp3.bot))
-  alter vhb6 dc = $&hold
-  let hold = $hv12 + $hv12 - (v(xsc.xcmn3.top) - v(xsc.xcmn3.bot))
-  alter vhb7 dc = $&hold
+  let cap = v(sump) - v(outp)
+  set cp1 = "$&cap"
+  set sp1 = $hv1
+  let src = $hv1 + $hv1 - cap
+  set sc1 = "$&src"
+  alter vhfp dc = $&src
+  let cap = v(sumn) - v(outn)
+  set cp2 = "$&cap"
+  set sp2 = $hv2
+  let src = $hv2 + $hv2 - cap
+  set sc2 = "$&src"
+  alter vhfn dc = $&src
+  let cap = v(outp) - v(xcore.xcmfb.sense)
+  set cp3 = "$&cap"
+  set sp3 = $hv3
+  let src = $hv3 + $hv3 - cap
+  set sc3 = "$&src"
+  alter vhsp dc = $&src
+  let cap = v(outn) - v(xcore.xcmfb.sense)
+  set cp4 = "$&cap"
+  set sp4 = $hv4
+  let src = $hv4 + $hv4 - cap
+  set sc4 = "$&src"
+  alter vhsn dc = $&src
+  let cap = v(xsc.xcmp0.top) - v(xsc.xcmp0.bot)
+  set cp5 = "$&cap"
+  set sp5 = $hv5
+  let src = $hv5 + $hv5 - cap
+  set sc5 = "$&src"
+  alter vhb0 dc = $&src
+  let cap = v(xsc.xcmn0.top) - v(xsc.xcmn0.bot)
+  set cp6 = "$&cap"
+  set sp6 = $hv6
+  let src = $hv6 + $hv6 - cap
+  set sc6 = "$&src"
+  alter vhb1 dc = $&src
+  let cap = v(xsc.xcmp1.top) - v(xsc.xcmp1.bot)
+  set cp7 = "$&cap"
+  set sp7 = $hv7
+  let src = $hv7 + $hv7 - cap
+  set sc7 = "$&src"
+  alter vhb2 dc = $&src
+  let cap = v(xsc.xcmn1.top) - v(xsc.xcmn1.bot)
+  set cp8 = "$&cap"
+  set sp8 = $hv8
+  let src = $hv8 + $hv8 - cap
+  set sc8 = "$&src"
+  alter vhb3 dc = $&src
+  let cap = v(xsc.xcmp2.top) - v(xsc.xcmp2.bot)
+  set cp9 = "$&cap"
+  set sp9 = $hv9
+  let src = $hv9 + $hv9 - cap
+  set sc9 = "$&src"
+  alter vhb4 dc = $&src
+  let cap = v(xsc.xcmn2.top) - v(xsc.xcmn2.bot)
+  set cp10 = "$&cap"
+  set sp10 = $hv10
+  let src = $hv10 + $hv10 - cap
+  set sc10 = "$&src"
+  alter vhb5 dc = $&src
+  let cap = v(xsc.xcmp3.top) - v(xsc.xcmp3.bot)
+  set cp11 = "$&cap"
+  set sp11 = $hv11
+  let src = $hv11 + $hv11 - cap
+  set sc11 = "$&src"
+  alter vhb6 dc = $&src
+  let cap = v(xsc.xcmn3.top) - v(xsc.xcmn3.bot)
+  set cp12 = "$&cap"
+  set sp12 = $hv12
+  let src = $hv12 + $hv12 - cap
+  set sc12 = "$&src"
+  alter vhb7 dc = $&src
+  repeat 3
+    op
+    let cap = v(sump) - v(outp)
+    let dsrc = $sc1 - $sp1
+    let dcap = cap - $cp1
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc1 + ($hv1 - cap)/slope
+    set sp1 = $sc1
+    set cp1 = "$&cap"
+    set sc1 = "$&src"
+    alter vhfp dc = $&src
+    let cap = v(sumn) - v(outn)
+    let dsrc = $sc2 - $sp2
+    let dcap = cap - $cp2
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc2 + ($hv2 - cap)/slope
+    set sp2 = $sc2
+    set cp2 = "$&cap"
+    set sc2 = "$&src"
+    alter vhfn dc = $&src
+    let cap = v(outp) - v(xcore.xcmfb.sense)
+    let dsrc = $sc3 - $sp3
+    let dcap = cap - $cp3
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc3 + ($hv3 - cap)/slope
+    set sp3 = $sc3
+    set cp3 = "$&cap"
+    set sc3 = "$&src"
+    alter vhsp dc = $&src
+    let cap = v(outn) - v(xcore.xcmfb.sense)
+    let dsrc = $sc4 - $sp4
+    let dcap = cap - $cp4
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc4 + ($hv4 - cap)/slope
+    set sp4 = $sc4
+    set cp4 = "$&cap"
+    set sc4 = "$&src"
+    alter vhsn dc = $&src
+    let cap = v(xsc.xcmp0.top) - v(xsc.xcmp0.bot)
+    let dsrc = $sc5 - $sp5
+    let dcap = cap - $cp5
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc5 + ($hv5 - cap)/slope
+    set sp5 = $sc5
+    set cp5 = "$&cap"
+    set sc5 = "$&src"
+    alter vhb0 dc = $&src
+    let cap = v(xsc.xcmn0.top) - v(xsc.xcmn0.bot)
+    let dsrc = $sc6 - $sp6
+    let dcap = cap - $cp6
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc6 + ($hv6 - cap)/slope
+    set sp6 = $sc6
+    set cp6 = "$&cap"
+    set sc6 = "$&src"
+    alter vhb1 dc = $&src
+    let cap = v(xsc.xcmp1.top) - v(xsc.xcmp1.bot)
+    let dsrc = $sc7 - $sp7
+    let dcap = cap - $cp7
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc7 + ($hv7 - cap)/slope
+    set sp7 = $sc7
+    set cp7 = "$&cap"
+    set sc7 = "$&src"
+    alter vhb2 dc = $&src
+    let cap = v(xsc.xcmn1.top) - v(xsc.xcmn1.bot)
+    let dsrc = $sc8 - $sp8
+    let dcap = cap - $cp8
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc8 + ($hv8 - cap)/slope
+    set sp8 = $sc8
+    set cp8 = "$&cap"
+    set sc8 = "$&src"
+    alter vhb3 dc = $&src
+    let cap = v(xsc.xcmp2.top) - v(xsc.xcmp2.bot)
+    let dsrc = $sc9 - $sp9
+    let dcap = cap - $cp9
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc9 + ($hv9 - cap)/slope
+    set sp9 = $sc9
+    set cp9 = "$&cap"
+    set sc9 = "$&src"
+    alter vhb4 dc = $&src
+    let cap = v(xsc.xcmn2.top) - v(xsc.xcmn2.bot)
+    let dsrc = $sc10 - $sp10
+    let dcap = cap - $cp10
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc10 + ($hv10 - cap)/slope
+    set sp10 = $sc10
+    set cp10 = "$&cap"
+    set sc10 = "$&src"
+    alter vhb5 dc = $&src
+    let cap = v(xsc.xcmp3.top) - v(xsc.xcmp3.bot)
+    let dsrc = $sc11 - $sp11
+    let dcap = cap - $cp11
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc11 + ($hv11 - cap)/slope
+    set sp11 = $sc11
+    set cp11 = "$&cap"
+    set sc11 = "$&src"
+    alter vhb6 dc = $&src
+    let cap = v(xsc.xcmn3.top) - v(xsc.xcmn3.bot)
+    let dsrc = $sc12 - $sp12
+    let dcap = cap - $cp12
+    let slope = 1
+    if abs(dsrc) > 1u
+      let slope = dcap/dsrc
+    end
+    if slope < 0.01
+      let slope = 0.01
+    end
+    let src = $sc12 + ($hv12 - cap)/slope
+    set sp12 = $sc12
+    set cp12 = "$&cap"
+    set sc12 = "$&src"
+    alter vhb7 dc = $&src
+  end
   op
   let dout = max(abs(v(outp) - $trp), abs(v(outn) - $trn))
   let kk = $k

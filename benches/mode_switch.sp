@@ -6,6 +6,7 @@ mode_switch  Towpath-MDAC mode changes with their clock changes
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
+.option klu
 
 vdda     vdda    0  {vdd}
 vddd     vddd    0  {vdd}

@@ -10,6 +10,8 @@ offset  Towpath-MDAC input-referred offset, one mismatch sample
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
+* KLU halves the run time of these transients; it is kept out of .noise decks.
+.option klu
 
 * ---- Supplies and references ---------------------------------------------------
 vdda     vdda    0  {vdd}

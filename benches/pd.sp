@@ -6,6 +6,8 @@ pd  Towpath-MDAC power-down supply current
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
+* KLU halves the run time of these transients; it is kept out of .noise decks.
+.option klu
 
 vdda     vdda    0  {vdd}
 vddd     vddd    0  {vdd}

@@ -10,6 +10,8 @@
 * falls, their latest valid time.
 
 .include stage.inc
+* KLU halves the run time of these transients; it is kept out of .noise decks.
+.option klu
 .param nwake = {5+lowmode}
 
 * ---- Supplies and references ---------------------------------------------------

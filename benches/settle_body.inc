@@ -8,6 +8,8 @@
 * and back at te2.
 
 .include stage.inc
+* KLU halves the run time of these transients; it is kept out of .noise decks.
+.option klu
 .param nwake = {5+lowmode}
 
 * ---- Supplies and references ---------------------------------------------------

@@ -10,6 +10,8 @@ wake  Towpath-MDAC wake-up from zero bias, full mode
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
+* KLU halves the run time of these transients; it is kept out of .noise decks.
+.option klu
 
 * ---- Supplies ramped from zero ----------------------------------------------------
 vdda     vdda    0  pwl(0 0 200n {vdd})
