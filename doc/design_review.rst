@@ -124,7 +124,9 @@ the specification was eased by any fix.
      - high
      - The loop and noise decks also hold each bootstrap capacitor of a closed
        switch at its transient voltage, and fail when a closed switch's Vgs
-       differs from its transient value.
+       differs from its transient value by more than 20 mV. At 85 C the
+       boosted gate leaks about 0.3 nA, so the noise deck holds the bootstrap
+       capacitors through noiseless 100 kOhm paths during its .op.
      - loop_full, loop_low, noise
    * - R2
      - No rule ordered the clock change and the mode change, so a conversion

@@ -11,3 +11,26 @@ Towpath-MDAC design failures
 Each failure below was met in a simulation of this project. The bench and
 corner that showed it are named with its cause and its fix.
 
+1.1 Power-down current of 370 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The pd bench at ff_hot drew 370 uA. In power-down the CMFB sense node floats
+on its capacitors and settled near 0.3 V, so the sense PMOS stayed on, its
+diode held the CMFB part of the tail on, and the first stage pulled the output
+PMOS gates low. A cascode PMOS was added under the sense device, with its gate
+on vbcp, which power-down clamps to vdda. The CMFB current is then cut with the
+rest of the bias.
+
+1.2 Power-down current of 10.6 uA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the CMFB cut, the pd bench at ff_hot still drew 10.6 uA. Each
+bootstrapped switch leaked 260 nA with its control low, and the operating
+point showed that almost all of it passed through off PMOS devices of
+L = 0.15 um, each leaking about 32 nA at ff and 85 C. The same device at
+L = 0.18 um leaks 1.9 nA, and at 0.25 um 6 pA. Every PMOS logic device in
+tp_bootsw, tp_sc, tp_clkgen, tp_cmfb and tp_bias was moved to L = 0.18 um,
+except the refp switches, whose leakage is drawn from refp and whose
+resistance sets an in-loop pole. The bench then read 0.32 uA, and the
+phase generator still met its widths at ss_hot (phase 2 at 22.68 ns).
+
