@@ -127,4 +127,142 @@ mode already high takes one period more than in full mode.
 4. Characteristics
 ------------------
 
-CHARACTERISTICS_TABLE
+The characteristics below come from one signoff run of commit 798ffde, 2026-12-25, schematic, at the corners
+of section 6. Each is the worst over the corners where it was measured. Rows
+that are not met yet are marked, and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Limit
+     - Result
+   * - Residue error, offset removed
+     - full mode, 20 MS/s, tt
+     - 3.5 mV
+     - 0.11 mV
+   * - Residue error, offset removed
+     - every corner
+     - 3.5 mV
+     - 0.49 mV; 703 mV at ss_cold (unmet)
+   * - 1 mV settling after a 1.6 V step
+     - full mode
+     - 20 ns
+     - 14.1 ns at ss_hot; output short of 0.8 V at ss_cold (unmet)
+   * - 1 mV settling after a 1.6 V step
+     - low-power mode
+     - 80 ns
+     - 35.7 ns at ss_hot
+   * - Open-loop DC gain
+     - full / low-power mode
+     - 66 dB
+     - 85.4 / 83.8 dB (three corners of each not measured)
+   * - Closed-loop gain error at +-0.8 V
+     - full / low-power mode
+     - 0.3 %
+     - 0.031 / 0.036 %
+   * - Differential phase margin
+     - full / low-power mode
+     - 55 deg
+     - 85.6 / 76.1 deg
+   * - Common-mode phase margin
+     - full / low-power mode
+     - 45 deg
+     - 64.4 / 60.8 deg
+   * - Power-down release to ready
+     - full mode
+     - 250 ns
+     - 175.4 ns
+   * - First conversion after ready
+     - 20 ns into phase 2
+     - 1 mV
+     - 0.60 mV
+   * - Integrated output noise, estimate from .noise
+     - 85 C, full / low-power mode
+     - 500 uV
+     - 685 / 647 uV (unmet)
+   * - Supply power
+     - full mode, tt
+     - 4 mW
+     - 2.44 mW
+   * - Supply power
+     - low-power mode, tt (stretch)
+     - 0.6 mW
+     - 0.637 mW
+   * - Power-down supply current
+     - ff_hot, reference excluded
+     - 2 uA
+     - 0.32 uA
+   * - Input-referred offset sigma
+     - 30 mismatch samples, tt (stretch)
+     - 3 mV
+     - 2.62 mV
+
+5. Blocks
+---------
+
+Each block is one SPICE subcircuit in cells/. The main sizes are listed
+below, with the reason for each beside its device in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+     - Main sizes
+   * - tp_ota1
+     - telescopic NMOS-input first stage, split tail
+     - input pair 48/0.25 um (gm about 3.2 mS), tail 280 uA fixed and
+       about 120 uA from the CMFB
+   * - tp_ota2
+     - PMOS common-source output stages, NMOS loads, Miller Rc-Cc
+     - 160/0.25 um PMOS at about 415 uA a side, Cc 600 fF (MIM),
+       Rc 646 Ohm (res_high_po)
+   * - tp_cmfb
+     - switched-capacitor common-mode loop on the tail
+     - Cs 60 fF, Cr 15 fF, sense PMOS with a cascode that power-down cuts,
+       1:4 mirror into the tail
+   * - tp_core
+     - tp_ota1, tp_ota2, tp_cmfb and both phase-1 shorts
+     - output and first-stage shorts are bootstrapped
+   * - tp_bias
+     - ratioed cascode bias from iref, mode /4, power-down clamps
+     - 10 uA branches, vcmi from an input replica over a tail replica
+   * - tp_bootsw
+     - bootstrapped NMOS switch, closed in two steps
+     - 6/0.15 um switch, 200 fF bootstrap capacitor, boost after about 1 ns
+   * - tp_sc
+     - unit capacitors, Cf, sampling and reference switches, decision
+       latches
+     - Cu = Cf = 150 fF MIM units, refp PMOS 26/0.15 um, refn NMOS 8/0.15 um
+   * - tp_clkgen
+     - non-overlapping phases, early phase 1, latch clock
+     - 72 transistors
+   * - tp_seq
+     - wake-up and mode sequencer, sky130_fd_sc_hd
+     - 8 registers, 26 cells
+
+6. Verification
+---------------
+
+Every figure in section 4 comes from the sign-off command's run of the
+configuration signoff/towpath.toml, on the schematic, at the five corners of
+the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
+85 C), ff_hot (1.9 V, 85 C) and ff_cold (1.9 V, -40 C). Mismatch samples use
+fixed seeds. The measurements that the project writes (benches/meas) are
+tested against signals with known answers by tests/run_cases.sh, and the
+sequencer by its self-checking Icarus testbench.
+
+The following were not run or not built, and are listed in signoff/pending:
+
+- the layout of tp_core, and so DRC, LVS and every figure after extraction,
+- the real-number model and its comparison with the transistors,
+- the planted faults,
+- the runs at the crossings of the corners (slow and cold, fast and hot at
+  1.7 V, passives against transistors), which are to be run once outside CI
+  before the corners are closed.
+
+The noise figures are estimates from .noise of the held phase 2, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.

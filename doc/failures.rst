@@ -34,3 +34,26 @@ except the refp switches, whose leakage is drawn from refp and whose
 resistance sets an in-loop pole. The bench then read 0.32 uA, and the
 phase generator still met its widths at ss_hot (phase 2 at 22.68 ns).
 
+1.3 Output swing short of 0.8 V at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+settle_full at ss_cold (1.7 V, -40 C) settled at +-0.631 V instead of
++-0.8 V, so the deck refused the step. The PMOS output device needs about
+1.15 V of gate drive at ss_cold for its current density, which puts the
+first-stage outputs near 0.55 V and leaves the output stage no room to reach
+1.3 V on one side while the other reaches 0.5 V. This is not mended in the
+first cut. The rows that need +-0.8 V at ss_cold are listed as unmet, and the
+output stage's headroom (a wider PMOS at lower density, or a lower output
+common mode) is the next step.
+
+1.4 Held-phase-2 operating point lost at ss_cold and ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+loop_full at ss_cold and ss_hot, and loop_low at ss_cold, stopped with the
+operating point's output 0.16 to 0.34 V from the transient at k = +1, and
+the deck refused the point as it must. At ss_cold an earlier version of the
+deck showed a second solution with the input pair cut off, and the output
+there cannot reach -0.8 V in transient either (1.3). The cause at ss_hot is
+not established. The phase margins at these corners are therefore not
+measured yet.
+
