@@ -143,4 +143,5 @@ the specification was eased by any fix.
      - Decisions are valid by 0.5 ns after clk falls, phase 2 rises at least
        1 ns after clk falls, and tp_sc latches them from the rising clk edge,
        ahead of the fall of phase 2, until clk falls again.
-     - residue_full, residue_low (decisions at their latest valid time)
+     - residue_full, residue_low (decisions at their latest valid time),
+       clk_decision_setup row
