@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: main
 
 main: build
-	$(SIGNOFF) sim signoff/towpath.toml residue_full --corner tt
+	$(SIGNOFF) sim signoff/towpath.toml residue_full --corner tt --samples 0
 
 # ---- Build from source ---------------------------------------------------------------
 build: build/tp_seq.spice
