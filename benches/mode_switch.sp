@@ -8,16 +8,7 @@ mode_switch  Towpath-MDAC mode changes with their clock changes
 .include stage.inc
 .option klu
 
-vdda     vdda    0  {vdd}
-vddd     vddd    0  {vdd}
-vrefsup  refsup  0  {vdd}
-vrefp_s  refp_s  0  1.3
-vrefn_s  refn_s  0  0.5
-vvcm_s   vcm_s   0  0.9
-rrefp    refp_s  refp  20
-rrefn    refn_s  refn  20
-rvcm     vcm_s   vcm   20
-iref     refsup  iref  {20u*iref_scale}
+.include supplies.inc
 
 vclk_s clk_s 0 pwl(0.0n 0 0.2n {vdd} 25.0n {vdd} 25.2n 0
 + 50.0n 0 50.2n {vdd} 75.0n {vdd} 75.2n 0
@@ -92,10 +83,7 @@ rup3 up3_s up3 50
 vdn3_s dn3_s 0 pwl(0.0n 0)
 rdn3 dn3_s dn3 50
 
-xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
-+ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+.include dut.inc
 
 .csparam vhalf = {vdd/2}
 

@@ -2,23 +2,12 @@ pd  Towpath-MDAC power-down supply current
 * ==============================================================================
 * pd.sp  supply current with pd high and the clock stopped
 * ==============================================================================
-* The bench reference comes from its own supply, so it is not counted.
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
 * KLU halves the run time of these transients; it is kept out of .noise decks.
 .option klu
-
-vdda     vdda    0  {vdd}
-vddd     vddd    0  {vdd}
-vrefsup  refsup  0  {vdd}
-vrefp_s  refp_s  0  1.3
-vrefn_s  refn_s  0  0.5
-vvcm_s   vcm_s   0  0.9
-rrefp    refp_s  refp  20
-rrefn    refn_s  refn  20
-rvcm     vcm_s   vcm   20
-iref     refsup  iref  {20u*iref_scale}
+.include supplies.inc
 
 * ---- Clock stopped low, pd high ------------------------------------------------------
 rclk     0       clk   50
@@ -39,21 +28,22 @@ rdn1 0 dn1 50
 rdn2 0 dn2 50
 rdn3 0 dn3 50
 
-xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
-+ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+.include dut.inc
 
 .csparam vsupv = {vdd}
 
+* ---- Current over the last 100 ns of 2 us ---------------------------------------------
 .control
 save i(vdda) i(vddd)
 tran 1n 2u 0 10n
 let isup = -i(vdda) - i(vddd)
 let vsup = vsupv
-unlet pd_avg
-meas tran pd_avg avg isup from=1.9u to=2u
-let i_ua = 1e6 * pd_avg
+let tp0 = 1.9u
+let tp1 = 2u
+.endc
+.include meas/power.inc
+.control
+let i_ua = 1000 * p_mw / vsup
 echo "i_ua = $&i_ua"
 .endc
 .end

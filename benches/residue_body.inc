@@ -14,25 +14,11 @@
 .option klu
 .param nwake = {5+lowmode}
 
-* ---- Supplies and references ---------------------------------------------------
-vdda     vdda    0  {vdd}
-vddd     vddd    0  {vdd}
-vrefsup  refsup  0  {vdd}
-vrefp_s  refp_s  0  1.3
-vrefn_s  refn_s  0  0.5
-vvcm_s   vcm_s   0  0.9
-rrefp    refp_s  refp  20
-rrefn    refn_s  refn  20
-rvcm     vcm_s   vcm   20
-iref     refsup  iref  {20u*iref_scale}
+* ---- Supplies, clock and power-down ----------------------------------------------
+.include supplies.inc
 
-* ---- Clock, power-down, mode ---------------------------------------------------
-vclk_s   clk_s   0  pulse(0 {vdd} 0 200p 200p {per/2-200p} {per})
-rclk     clk_s   clk   50
-vpd_s    pd_s    0  pwl(0 {vdd} {1.5*per} {vdd} {1.5*per+200p} 0)
-rpd      pd_s    pd    50
-vmode_s  mode_s  0  {lowmode*vdd}
-rmode    mode_s  mode  50
+.param nclk = 0
+.include clock.inc
 
 * ---- Differential input, held from a quarter period before each sampling phase ---
 .param tin0 = {(nwake-1.25)*per}
@@ -90,10 +76,7 @@ rdn2 dn2_s dn2 50
 rdn3 dn3_s dn3 50
 
 * ---- Stage and the next stage's sampling capacitors --------------------------------
-xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
-+ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+.include dut.inc
 
 .csparam tstop = {(nwake+8)*per+5n}
 .csparam nwakev = {nwake}
