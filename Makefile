@@ -4,7 +4,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main build generated cases test signoff clean
+.PHONY: all main build generated cases test signoff crossings clean
 
 # ---- Main bench: residue at 20 MS/s, typical corner --------------------------------
 all: main
@@ -36,6 +36,10 @@ signoff: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: build generated cases seq-test signoff
+
+# ---- Corner crossings, outside CI: writes doc/crossings.rst ---------------------------
+crossings: build
+	mk/crossings.sh
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 * read). After wake-up one conversion samples a zero input at nwake per and
 * clk then stays low, so phase 2 is held. Unit capacitor 0 sits at refp (k = +1,
 * output -0.8 V), moves to refn through its own switch at te1 (k = -1, +0.8 V)
-* and back at te2.
+* and back at te2. tmax is the largest time step.
 
 .include stage.inc
 * KLU halves the run time of these transients; it is kept out of .noise decks.
@@ -43,10 +43,11 @@ rdn3 0 dn3 50
 .csparam tstop = {te2+tfin+5n}
 .csparam vhalf = {vdd/2}
 .csparam tfinv = {tfin}
+.csparam tmaxv = {tmax}
 
 .control
 save v(outp) v(outn) v(up0) v(dn0)
-tran 0.1n $&tstop 0 0.1n
+tran 0.1n $&tstop 0 $&tmaxv
 
 unlet tedge_a
 unlet tedge_b
