@@ -1,0 +1,70 @@
+* ==============================================================================
+* rewake_body.inc  short power-down of a running stage, then wake
+* ==============================================================================
+* The including deck sets per and relphase, the fraction of a period after
+* a rising clk edge at which pd is released (0.25 with clk high, 0.75 with clk
+* low). The stage wakes from its DC point at 1.5 per and converts a constant
+* input (+0.2 V, k = 0) until pd is raised on the falling edge at npd per. pd
+* is released 2.75 or 3.25 periods later, and four conversions follow ready.
+
+.include stage.inc
+* KLU halves the run time of these transients; it is kept out of .noise decks.
+.option klu
+.param npd  = 14.5
+.param trel = {(npd+2.5+relphase)*per}
+
+* ---- Supplies and references ---------------------------------------------------
+vdda     vdda    0  {vdd}
+vddd     vddd    0  {vdd}
+vrefsup  refsup  0  {vdd}
+vrefp_s  refp_s  0  1.3
+vrefn_s  refn_s  0  0.5
+vvcm_s   vcm_s   0  0.9
+rrefp    refp_s  refp  20
+rrefn    refn_s  refn  20
+rvcm     vcm_s   vcm   20
+iref     refsup  iref  {20u*iref_scale}
+
+* ---- Clock, power-down twice, full mode ------------------------------------------
+vclk_s   clk_s   0  pulse(0 {vdd} 0 200p 200p {per/2-200p} {per})
+rclk     clk_s   clk   50
+vpd_s    pd_s    0  pwl(0 {vdd} {1.5*per} {vdd} {1.5*per+200p} 0
++                           {npd*per} 0 {npd*per+200p} {vdd} {trel} {vdd} {trel+200p} 0)
+rpd      pd_s    pd    50
+rmode    0       mode  50
+
+* ---- Input +0.2 V, no decision -------------------------------------------------------
+vinp_s inp_s 0 1.0
+vinn_s inn_s 0 0.8
+rinp inp_s inp 50
+rinn inn_s inn 50
+rup0 0 up0 50
+rup1 0 up1 50
+rup2 0 up2 50
+rup3 0 up3 50
+rdn0 0 dn0 50
+rdn1 0 dn1 50
+rdn2 0 dn2 50
+rdn3 0 dn3 50
+
+* ---- Stage and the next stage's sampling capacitors --------------------------------
+xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
++ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
+xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+
+.csparam tstop = {trel+9*per}
+.csparam vhalfv = {vdd/2}
+
+.control
+save v(outp) v(outn) v(ready) v(pd) v(xdut.p2)
+tran 0.1n $&tstop 0 0.2n
+let vpd = v(pd)
+let vready = v(ready)
+let vphase2 = v(xdut.p2)
+let vres = v(outp) - v(outn)
+let vhalf = vhalfv
+let tdelay = 20n
+let nlater = 4
+.endc
+.include meas/wake.inc
