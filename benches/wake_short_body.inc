@@ -1,17 +1,17 @@
 * ==============================================================================
-* rewake_body.inc  short power-down of a running stage, then wake
+* wake_short_body.inc  wake from the power-down DC point, released briefly
 * ==============================================================================
-* The including deck sets per and relphase, the fraction of a period after
-* a rising clk edge at which pd is released (0.25 with clk high, 0.75 with clk
-* low). The stage wakes from its DC point at 1.5 per and converts a constant
-* input (+0.2 V, k = 0) until pd is raised on the falling edge at npd per. pd
-* is released 2.75 or 3.25 periods later, and four conversions follow ready.
+* The including deck sets per and relphase, the fraction of a period after a
+* rising clk edge at which pd is released (0.25 with clk high, 0.75 with clk
+* low). The run starts from the operating point with pd high, which is where
+* a long power-down ends: every bias node at its clamp and the floating nodes
+* at their leakage levels. pd is released in the second period, and four equal
+* conversions (input +0.2 V, k = 0) follow ready.
 
 .include stage.inc
 * KLU halves the run time of these transients; it is kept out of .noise decks.
 .option klu
-.param npd  = 14.5
-.param trel = {(npd+2.5+relphase)*per}
+.param trel = {(1+relphase)*per}
 
 * ---- Supplies and references ---------------------------------------------------
 vdda     vdda    0  {vdd}
@@ -25,11 +25,10 @@ rrefn    refn_s  refn  20
 rvcm     vcm_s   vcm   20
 iref     refsup  iref  {20u*iref_scale}
 
-* ---- Clock, power-down twice, full mode ------------------------------------------
+* ---- Clock, power-down, full mode ---------------------------------------------------
 vclk_s   clk_s   0  pulse(0 {vdd} 0 200p 200p {per/2-200p} {per})
 rclk     clk_s   clk   50
-vpd_s    pd_s    0  pwl(0 {vdd} {1.5*per} {vdd} {1.5*per+200p} 0
-+                           {npd*per} 0 {npd*per+200p} {vdd} {trel} {vdd} {trel+200p} 0)
+vpd_s    pd_s    0  pwl(0 {vdd} {trel} {vdd} {trel+200p} 0)
 rpd      pd_s    pd    50
 rmode    0       mode  50
 
