@@ -21,9 +21,9 @@ xsd1   vbn   lowp  vbnx  vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 
 * ---- vbp: stage-1 load gate ------------------------------------------------
 * The replica carries its own cascode, so its drain sits where the load's does.
-xm2    vbp   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    ; 10 uA
-xd2c   vbp   vbcp  w2    vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                                 ; cascode density
-xd2    w2    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; load density
+xm2    vbp   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74                            ; 40 uA
+xd2c   vbp   vbcp  w2    vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74                           ; cascode density
+xd2    w2    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14                       ; load density
 
 * ---- vbn2: output load gate ------------------------------------------------
 xm3    w3    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; 10 uA
@@ -41,24 +41,24 @@ xycx   ycx   vbcn  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.26 l=7.5 nf=3 ad=0.243
 xsycn  ycn   lowb  ycx   vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- vcmi: input replica over tail replica ---------------------------------
-xm5    w5    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=4.8 l=0.5 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76                        ; 20 uA, recharges the summing nodes
-xm5c   vcmi  vbcp  w5    vdda sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xdin   vcmi  vcmi  xt    vssa sky130_fd_pr__nfet_01v8 w=4.8 l=0.25 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76                       ; input-pair density
-xyt    xt    vcmi  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.1 l=2.4 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36                        ; xt near 0.2 V, as the tail node
-xytx   xtx   vcmi  vssa  vssa sky130_fd_pr__nfet_01v8 w=3.3 l=2.4 nf=6 ad=0.4785 as=0.638 pd=5.04 ps=6.72
-xsyt   xt    lowb  xtx   vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcdi   vcmi  vssa sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2                                  ; 1 pF, absorbs the phase-1 charge
+xm5    w5    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 nf=8 ad=2.784 as=3.48 pd=21.52 ps=26.9                        ; 80 uA, recharges the summing nodes
+xm5c   vcmi  vbcp  w5    vdda sky130_fd_pr__pfet_01v8 w=16 l=0.35 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+xdin   vcmi  vcmi  xt    vssa sky130_fd_pr__nfet_01v8 w=19.2 l=0.25 nf=8 ad=2.784 as=3.48 pd=21.52 ps=26.9                       ; input-pair density
+xyt    xt    vcmi  vssa  vssa sky130_fd_pr__nfet_01v8 w=4.4 l=2.4 nf=8 ad=0.638 as=0.7975 pd=6.72 ps=8.4                         ; xt near 0.2 V, as the tail node
+xytx   xtx   vcmi  vssa  vssa sky130_fd_pr__nfet_01v8 w=13.2 l=2.4 nf=24 ad=1.914 as=2.073 pd=20.16 ps=21.84
+xsyt   xt    lowb  xtx   vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcdi   vcmi  vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                  ; 0.5 pF, absorbs the phase-1 charge
 
 * ---- vbcp: PMOS cascode gate -----------------------------------------------
-xm6    vbcp  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    ; 10 uA
-xdcp   vbcp  vbcp  ycp   vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58                                 ; cascode density
-xycp   ycp   vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                                  ; vdda - ycp near 0.35 V
-xycpx  ycpx  vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=3 l=4.5 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
-xsycp  ycp   lowp  ycpx  vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm6    vbcp  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74                            ; 40 uA
+xdcp   vbcp  vbcp  ycp   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74                           ; cascode density
+xycp   ycp   vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=4 l=4.5 ad=1.16 as=1.16 pd=8.58 ps=8.58                                  ; vdda - ycp near 0.35 V
+xycpx  ycpx  vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+xsycp  ycp   lowp  ycpx  vdda sky130_fd_pr__pfet_01v8 w=32 l=0.18 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ---- vbcm: CMFB sense replica ----------------------------------------------
-xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                                    ; 10 uA
-xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=4.6 l=0.5 ad=1.334 as=1.334 pd=9.78 ps=9.78                              ; one sense finger
+xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74                            ; 40 uA
+xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=18.4 l=0.5 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34                      ; four sense fingers
 xcdm   vbcm  vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                  ; 0.5 pF
 
 * ---- power-down clamps -----------------------------------------------------
