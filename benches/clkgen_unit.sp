@@ -27,6 +27,22 @@ C5 p2   0 {cl_p2}
 C6 p2b  0 {cl_p2b}
 C7 dlat 0 {cl_dlat}
 
+* ---- Initial state --------------------------------------------------------
+* The run starts with clk low, sw_en low and hold1 high, so every phase is off
+* and every gate's level follows from those three inputs. The operating point
+* is seeded with that state: unseeded, gmin stepping fails at four corners, and
+* at ff_cold source stepping fails too and ngspice falls back to a transient
+* operating point.
+.nodeset v(xclk.ckb)={vdd}   v(xclk.ck)=0       v(xclk.swb)={vdd}  v(xclk.t1)=0
+.nodeset v(xclk.t1m)={vdd}   v(xclk.t1b)={vdd}  v(xclk.r1)=0       v(xclk.r1m)={vdd}
+.nodeset v(xclk.r2)=0        v(xclk.e1b)={vdd}  v(xclk.e1m)=0      v(xclk.e1)=0
+.nodeset v(xclk.d1a)={vdd}   v(xclk.d1b)=0      v(xclk.q1b)={vdd}  v(xclk.q1m)={vdd}
+.nodeset v(xclk.y1a)=0       v(xclk.y1b)={vdd}  v(p1)=0            v(p1b)={vdd}
+.nodeset v(xclk.x1e)={vdd}   v(p1e)=0           v(p1eb)={vdd}      v(xclk.o1a)=0
+.nodeset v(xclk.p1off)={vdd} v(xclk.f2b)={vdd}  v(xclk.f2m)=0      v(xclk.f2)=0
+.nodeset v(xclk.y2b)={vdd}   v(p2)=0            v(p2b)={vdd}       v(xclk.o2a)=0
+.nodeset v(xclk.p2off)={vdd} v(xclk.dla)={vdd}  v(dlat)=0
+
 .tran 5p 420n
 
 * ---- Static states --------------------------------------------------------
