@@ -47,10 +47,7 @@ rdn2 0 dn2 50
 rdn3 0 dn3 50
 
 * ---- Stage and the next stage's sampling capacitors --------------------------------
-xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
-+ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+.include dut.inc
 
 .csparam tstop = {trel+9*per}
 .csparam vhalfv = {vdd/2}

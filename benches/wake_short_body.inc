@@ -14,16 +14,7 @@
 .param trel = {(1+relphase)*per}
 
 * ---- Supplies and references ---------------------------------------------------
-vdda     vdda    0  {vdd}
-vddd     vddd    0  {vdd}
-vrefsup  refsup  0  {vdd}
-vrefp_s  refp_s  0  1.3
-vrefn_s  refn_s  0  0.5
-vvcm_s   vcm_s   0  0.9
-rrefp    refp_s  refp  20
-rrefn    refn_s  refn  20
-rvcm     vcm_s   vcm   20
-iref     refsup  iref  {20u*iref_scale}
+.include supplies.inc
 
 * ---- Clock, power-down, full mode ---------------------------------------------------
 vclk_s   clk_s   0  pulse(0 {vdd} 0 200p 200p {per/2-200p} {per})
@@ -47,10 +38,7 @@ rdn2 0 dn2 50
 rdn3 0 dn3 50
 
 * ---- Stage and the next stage's sampling capacitors --------------------------------
-xdut vdda 0 vddd 0 inp inn refp refn vcm iref clk pd mode
-+ up0 up1 up2 up3 dn0 dn1 dn2 dn3 outp outn ready towpath_mdac
-xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xloadn outn 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
+.include dut.inc
 
 .csparam tstop = {trel+9*per}
 .csparam vhalfv = {vdd/2}
