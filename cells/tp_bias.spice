@@ -62,13 +62,14 @@ xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=18.4 l=0.5 nf=4 ad=2.668
 xcdm   vbcm  vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                  ; 0.5 pF
 
 * ---- power-down clamps -----------------------------------------------------
+* vbcm has no clamp and floats up its diode. Clamped to vdda, it was lifted
+* above vdda at release, across the open CMFB switches that pass it.
 xcl1   vbn   bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl2   vbn2  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl3   vbcn  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl4   vcmi  bias_pd vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl5   vbp   pdb   vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcl6   vbcp  pdb   vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl7   vbcm  pdb   vdda  vdda sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- wire ------------------------------------------------------------------
 cw1    vbn   vssa 5f
