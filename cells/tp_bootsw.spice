@@ -25,6 +25,11 @@ xxp    xg   gate top  top  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.1
 xxn1   xg   on   bot  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; starts step 1
 xxn2   xg   gate bot  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; holds xg at bot while boosted
 
+* ---- turn-on kick ------------------------------------------------------------
+* The falling xg is coupled onto gate through xtg while the pull-down still
+* holds it, and gate dipped 19 mV below vss. The rising edge of on cancels it.
+xck    on   gate sky130_fd_pr__cap_mim_m3_1 w=1    l=1                            ; dip 19 mV to under 4 mV at ff_hot
+
 * ---- gate pull-down, cascoded -----------------------------------------------
 xgc    gate vdd  ng   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; gate below 0.4 V within 0.5 ns of on falling
 xgd    ng   gdn  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
