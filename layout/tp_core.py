@@ -1,0 +1,532 @@
+# ==============================================================================
+# tp_core.py  klayout.db drawing of the amplifier core
+# ==============================================================================
+import math
+import sys
+
+import klayout.db as db
+
+# ---- Device sizes ------------------------------------------------------------
+# MOS groups are (w, l, nf) as in the SPICE files, w the total width.
+OTA1_PAIR    = (48,   0.25, 20)
+OTA1_TAIL    = (112,  1,    14)
+OTA1_TAIL_CM = (28,   0.5,  4)
+OTA1_NCASC   = (24,   0.25, 20)
+OTA1_PCASC   = (40,   0.35, 20)
+OTA1_LOAD    = (48,   0.5,  20)
+
+OTA2_DRIVE   = (160,  0.25, 16)
+OTA2_SINK    = (60,   0.5,  40)
+OTA2_CC      = (17.17, 17.17, 4)     # w, l, units
+OTA2_RC      = 1.6                   # res_high_po_1p41 length
+
+CMFB_CS      = (5.33, 5.33, 4)       # w, l, units
+CMFB_CR      = (2.59, 2.59, 1)
+CMFB_SW_N    = (1,    0.15, 1)
+CMFB_SW_P    = (2,    0.18, 1)
+CMFB_SENSE   = (13.8, 0.5,  3)
+CMFB_CASC    = (13.8, 0.35, 3)
+CMFB_DIODE   = (7,    0.5,  1)
+
+# Bootstrapped switch: name, type, drain gate source body, w, l
+BOOT_MOS = [
+    ("xmain", "n", "out gate in vss",   6,    0.15),
+    ("xtc",   "p", "top gate vdd top",  1,    0.18),
+    ("xbn",   "n", "bot db vss vss",    2,    0.15),
+    ("xtg",   "p", "gate xg top top",   3,    0.18),
+    ("xxp",   "p", "xg gate top top",   0.42, 0.18),
+    ("xxn1",  "n", "xg on bot vss",     0.42, 0.15),
+    ("xxn2",  "n", "xg gate bot vss",   0.42, 0.15),
+    ("xgc",   "n", "gate vdd ng vss",   2,    0.15),
+    ("xgd",   "n", "ng gdn vss vss",    2,    0.15),
+    ("xbin",  "n", "bot wg in vss",     0.42, 0.3),
+    ("xw",    "p", "wg qg top top",     1,    0.18),
+    ("xqp",   "p", "qg wg top top",     0.42, 0.3),
+    ("xq1",   "n", "qg d bot vss",      0.84, 0.15),
+    ("xq2",   "n", "qg wg bot vss",     0.42, 0.15),
+    ("xwc",   "n", "wg vdd nw vss",     1,    0.15),
+    ("xwd",   "n", "nw wpd vss vss",    1,    0.15),
+    ("xi1p",  "p", "onb on vdd vdd",    0.84, 0.18),
+    ("xi1n",  "n", "onb on vss vss",    0.42, 0.15),
+    ("xi2p",  "p", "late onb vdd vdd",  0.84, 0.18),
+    ("xi2n",  "n", "late onb vss vss",  0.42, 0.15),
+    ("xg1p",  "p", "gm on vdd vdd",     0.84, 0.18),
+    ("xg2p",  "p", "gdn late gm vdd",   0.84, 0.18),
+    ("xg1n",  "n", "gdn on vss vss",    0.42, 0.15),
+    ("xg2n",  "n", "gdn late vss vss",  0.42, 0.15),
+    ("xd1p",  "p", "s1p late vdd vdd",  0.42, 0.18),
+    ("xd1q",  "p", "n1 vss s1p vdd",    0.42, 0.18),
+    ("xd1n",  "n", "s1n late vss vss",  0.42, 0.15),
+    ("xd1m",  "n", "n1 vdd s1n vss",    0.42, 0.15),
+    ("xd2p",  "p", "s2p n1 vdd vdd",    0.42, 0.18),
+    ("xd2q",  "p", "n2 vss s2p vdd",    0.42, 0.25),
+    ("xd2n",  "n", "s2n n1 vss vss",    0.42, 0.15),
+    ("xd2m",  "n", "n2 vdd s2n vss",    0.42, 0.25),
+    ("xa1p",  "p", "db on vdd vdd",     0.84, 0.18),
+    ("xa2p",  "p", "db n2 vdd vdd",     0.42, 0.18),
+    ("xa1n",  "n", "db n2 na vss",      0.42, 0.15),
+    ("xa2n",  "n", "na on vss vss",     0.84, 0.15),
+    ("xi3p",  "p", "d db vdd vdd",      0.84, 0.18),
+    ("xi3n",  "n", "d db vss vss",      0.42, 0.15),
+    ("xe1p",  "p", "dbb d vdd vdd",     0.84, 0.18),
+    ("xe1n",  "n", "dbb d vss vss",     0.42, 0.15),
+    ("xe2p",  "p", "dd dbb vdd vdd",    0.84, 0.18),
+    ("xe2n",  "n", "dd dbb vss vss",    0.42, 0.15),
+    ("xf1p",  "p", "fm d vdd vdd",      0.84, 0.18),
+    ("xf2p",  "p", "wpd dd fm vdd",     0.84, 0.18),
+    ("xf1n",  "n", "wpd d vss vss",     0.42, 0.15),
+    ("xf2n",  "n", "wpd dd vss vss",    0.42, 0.15),
+]
+# Bootstrapped switch capacitors: top plate, bottom plate, w, l
+BOOT_CAPS = [
+    ("top", "bot", 9.85, 9.85),
+    ("n1",  "vss", 1,    1),
+    ("n2",  "vss", 1.2,  1.2),
+]
+
+# ---- Layers ------------------------------------------------------------------
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+NSDM, PSDM, LI, MCON = (93, 44), (94, 20), (67, 20), (67, 44)
+M1, VIA1, M2, VIA2, M3, VIA3, M4 = (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
+CAPM, RPM, POLYRES = (89, 44), (86, 20), (66, 13)
+LABEL_M2 = (69, 5)
+
+# ---- Pitches -----------------------------------------------------------------
+SD = 0.36          # source/drain column between gates
+BAR = 0.5          # met1 bar pitch
+SLOT = 0.6         # met2 riser pitch
+TRACK = 0.8        # met3 track pitch
+GAP = 2.0          # between items of a row, over the n-well spacing
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(
+        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def square(cell, layer, x, y, size):
+    x, y = snap(x), snap(y)
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(cell, x, y):
+    square(cell, VIA1, x, y, 0.15)
+    square(cell, M1, x, y, 0.32)
+    square(cell, M2, x, y, 0.32)
+
+
+def via2(cell, x, y):
+    square(cell, VIA2, x, y, 0.2)
+    rect(cell, M2, x - 0.16, y - 0.185, x + 0.16, y + 0.185)
+    square(cell, M3, x, y, 0.5)
+
+
+def via3(cell, x, y):
+    square(cell, VIA3, x, y, 0.2)
+    square(cell, M3, x, y, 0.5)
+    square(cell, M4, x, y, 0.4)
+
+
+class Item:
+    """A drawn cell with the points where its nets leave upwards on met2."""
+
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.pins = []
+
+    def pin(self, x, y, net):
+        self.pins.append((snap(x), snap(y), net))
+
+
+# ---- Transistor groups -------------------------------------------------------
+def array(kind, wf, length, cols, gates):
+    return dict(kind=kind, wf=wf, l=length, cols=cols, gates=gates)
+
+
+def device(kind, d, g, s, w, length, nf=1):
+    """One multi-finger transistor, sources at both ends for even nf."""
+    cols = [s if i % 2 == 0 else d for i in range(nf + 1)]
+    return array(kind, snap(w / nf), length, cols, [g] * nf)
+
+
+def matched(kind, w, length, nf, a, b, pattern, dummy=None):
+    """Two devices (d, g, s) in two-finger units laid out in the given A/B order.
+
+    Units of one device share a source column. A dummy finger at each end has
+    its gate and its outer column on the end column's net, so it drops out of
+    the netlist as a shorted device."""
+    wf = snap(w / nf)
+    arrays, cols, gates = [], [], []
+    for unit in pattern:
+        d, g, s = a if unit == "A" else b
+        if cols and cols[-1] != s:
+            arrays.append(array(kind, wf, length, cols, gates))
+            cols, gates = [], []
+        cols += [s, d, s] if not cols else [d, s]
+        gates += [g, g]
+    arrays.append(array(kind, wf, length, cols, gates))
+    if dummy:
+        first, last = arrays[0], arrays[-1]
+        first["cols"].insert(0, first["cols"][0])
+        first["gates"].insert(0, first["cols"][0])
+        last["cols"].append(last["cols"][-1])
+        last["gates"].append(last["cols"][-1])
+    return arrays
+
+
+def abba(count):
+    return "".join("ABBA"[i % 4] for i in range(count))
+
+
+def group(name, kind, body, rows):
+    """Rows of transistor arrays in one guard ring.
+
+    S/D columns run down on li1 to met1 bars, one a net, and gates run up to
+    bars above the row. Every bar meets its own met2 riser in a zone on the
+    left, so a riser crosses nothing but other layers on its way up."""
+    item = Item(name)
+    cell = item.cell
+    plans = []
+    for row in rows:
+        bottom = list(dict.fromkeys(net for a in row for net in a["cols"]))
+        top = list(dict.fromkeys(net for a in row for net in a["gates"]))
+        plans.append((row, bottom, top))
+    slots = sum(len(b) + len(t) for _, b, t in plans) + 1
+    zone = 0.4 + slots * SLOT
+    slot = iter(range(slots))
+    left = zone + 0.3
+    y = 0.0
+    right = left
+    for row, bottom, top in plans:
+        wmax = max(a["wf"] for a in row)
+        bar_y = {net: y + 0.25 + (len(bottom) - 1 - k) * BAR for k, net in enumerate(bottom)}
+        y0 = y + len(bottom) * BAR + 0.35
+        gate_y = y0 + wmax + 0.3 + 0.35 + 0.45
+        top_y = {net: gate_y + m * BAR for m, net in enumerate(top)}
+        reach = {}
+        x = left
+        for a in row:
+            pitch = a["l"] + SD
+            nf = len(a["gates"])
+            x1 = x + SD * 0.5 + nf * pitch + SD * 0.5
+            rect(cell, DIFF, x, y0, x1, y0 + a["wf"])
+            # contacts down each S/D column
+            count = max(1, int((a["wf"] - 0.12 + 0.17) / 0.34))
+            for j, net in enumerate(a["cols"]):
+                cx = x + SD / 2 + j * pitch
+                c0 = y0 + a["wf"] / 2 - (count * 0.34 - 0.17) / 2
+                for n in range(count):
+                    rect(cell, LICON, cx - 0.085, c0 + n * 0.34, cx + 0.085, c0 + n * 0.34 + 0.17)
+                li_top = c0 + (count - 1) * 0.34 + 0.17 + 0.08
+                rect(cell, LI, cx - 0.085, bar_y[net] - 0.085, cx + 0.085, li_top)
+                square(cell, MCON, cx, bar_y[net], 0.17)
+                reach[net] = max(reach.get(net, 0), cx)
+            # gates, joined in runs of one net
+            yt = y0 + a["wf"] + 0.3
+            for i in range(nf):
+                gx = x + SD + i * pitch
+                rect(cell, POLY, gx, y0 - 0.13, gx + a["l"], yt + 0.35)
+            i = 0
+            while i < nf:
+                j = i
+                while j + 1 < nf and a["gates"][j + 1] == a["gates"][i]:
+                    j += 1
+                gx0 = x + SD + i * pitch
+                gx1 = x + SD + j * pitch + a["l"]
+                mid = (gx0 + gx1) / 2
+                half = max((gx1 - gx0) / 2, 0.135)
+                rect(cell, POLY, mid - half, yt, mid + half, yt + 0.35)
+                net = a["gates"][i]
+                spots = [mid] if gx1 - gx0 < 2.5 else [gx0 + 0.2 + k * 2.0 for k in range(int((gx1 - gx0 - 0.4) / 2.0) + 1)]
+                for cx in spots:
+                    square(cell, LICON, cx, yt + 0.175, 0.17)
+                    rect(cell, LI, cx - 0.085, yt + 0.175 - 0.165, cx + 0.085, top_y[net] + 0.085)
+                    square(cell, MCON, cx, top_y[net], 0.17)
+                    reach[net] = max(reach.get(net, 0), cx)
+                i = j + 1
+            rect(cell, NPC, x, yt + 0.175 - 0.185, x1, yt + 0.175 + 0.185)
+            x = x1 + 0.45
+        x_end = x - 0.45
+        implant = NSDM if kind == "n" else PSDM
+        rect(cell, implant, left - 0.125, y0 - 0.125, x_end + 0.125, y0 + wmax + 0.125)
+        for net, by in list(bar_y.items()) + list(top_y.items()):
+            sx = 0.4 + next(slot) * SLOT
+            rect(cell, M1, sx - 0.16, by - 0.16, reach[net] + 0.16, by + 0.16)
+            via1(cell, sx, by)
+            item.pin(sx, by, net)
+        right = max(right, x_end)
+        y = gate_y + len(top) * BAR + 0.2
+    ring(item, kind, body, -0.9, -0.9, right + 0.9, y + 0.6, 0.4 + next(slot) * SLOT)
+    return item
+
+
+def ring(item, kind, body, x1, y1, x2, y2, pin_x):
+    """Tap ring: p+ in the substrate round NMOS, n+ in the well round PMOS."""
+    cell = item.cell
+    w = 0.41
+    for a, b, c, d in ((x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2)):
+        rect(cell, TAP, a, b, c, d)
+        rect(cell, LI, a + 0.06, b + 0.06, c - 0.06, d - 0.06)
+        rect(cell, PSDM if kind == "n" else NSDM, a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+        horizontal = d - b < c - a
+        n = int((((c - a) if horizontal else (d - b)) - 1.2) / 0.5) + 1
+        for k in range(n):
+            px = a + 0.6 + k * 0.5 if horizontal else (a + c) / 2
+            py = (b + d) / 2 if horizontal else b + 0.6 + k * 0.5
+            square(cell, LICON, px, py, 0.17)
+    yc = y2 - w / 2
+    square(cell, MCON, pin_x, yc, 0.17)
+    via1(cell, pin_x, yc)
+    item.pin(pin_x, yc, body)
+    if kind == "p":
+        rect(cell, NWELL, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+
+
+# ---- Passive devices ---------------------------------------------------------
+def mim(name, top, bottom, w, length):
+    """One MIM unit: met3 bottom plate, met4 top plate over capm."""
+    item = Item(name)
+    cell = item.cell
+    rect(cell, CAPM, 0, 0, w, length)
+    rect(cell, M3, -0.2, -0.2, w + 0.2, length + 0.2)
+    rect(cell, M4, 0.195, 0.195, w - 0.195, length - 0.195)
+    nx = max(1, int((w - 0.8 + 0.2) / 0.4))
+    ny = max(1, int((length - 0.8 + 0.2) / 0.4))
+    ox = snap((w - (nx - 1) * 0.4) / 2)
+    oy = snap((length - (ny - 1) * 0.4) / 2)
+    for i in range(nx):
+        for j in range(ny):
+            square(cell, VIA3, ox + i * 0.4, oy + j * 0.4, 0.2)
+    # bottom plate tab up to a via2, top plate up to a met3 landing
+    rect(cell, M3, -0.2, length, 0.4, length + 0.8)
+    via2(cell, 0.1, length + 0.5)
+    item.pin(0.1, length + 0.5, bottom)
+    tx = max(w - 0.4, 0.6)
+    rect(cell, M4, tx - 0.2, length - 0.6, tx + 0.2, length + 2.2)
+    via3(cell, tx, length + 2.0)
+    via2(cell, tx, length + 2.0)
+    item.pin(tx, length + 2.0, top)
+    return item
+
+
+def mim_array(name, top, bottom, size):
+    w, length, units = size
+    side = snap(math.sqrt(w * length / units))
+    return [mim(f"{name}_{k}", top, bottom, side, side) for k in range(units)]
+
+
+def res_high_po(name, a, b, length):
+    """res_high_po_1p41 with the kit generator's contact heads; end a at the top."""
+    item = Item(name)
+    cell = item.cell
+    half = length / 2
+    head = 2.08
+    rect(cell, POLY, -0.705, -half - head, 0.705, half + head)
+    rect(cell, POLYRES, -0.705, -half, 0.705, half)
+    rect(cell, RPM, -0.905, -half - head - 0.2, 0.905, half + head + 0.2)
+    rect(cell, PSDM, -0.815, -half - head - 0.11, 0.815, half + head + 0.11)
+    rect(cell, NPC, -0.8, -half - head - 0.095, 0.8, half + head + 0.095)
+    for sign in (1, -1):
+        for cx in (-0.355, 0.355):
+            rect(cell, LICON, cx - 0.095, sign * half, cx + 0.095, sign * (half + 2.0))
+        rect(cell, LI, -0.705, sign * (half - 0.08), 0.705, sign * (half + head))
+        for k in range(6):
+            for cx in (-0.54, -0.18, 0.18, 0.54):
+                square(cell, MCON, cx, sign * (half + 0.095 + k * 0.36), 0.17)
+        rect(cell, M1, -0.655, sign * (half - 0.055), 0.655, sign * (half + head - 0.03))
+    via1(cell, 0.3, half + head - 0.4)
+    item.pin(0.3, half + head - 0.4, a)
+    rect(cell, M1, -1.6, -half - head + 0.03, 0, -half - head + 0.35)
+    via1(cell, -1.44, -half - head + 0.19)
+    item.pin(-1.44, -half - head + 0.19, b)
+    return item
+
+
+# ---- Rows and channels -------------------------------------------------------
+def instance(child, nets):
+    """A placed block as an item of its parent, its ports renamed."""
+    ports = child.ports
+    mapping = dict(zip(ports, nets.split()))
+    item = Item.__new__(Item)
+    item.cell = child.cell
+    item.pins = [(x, y, mapping[net]) for x, y, net in child.pins]
+    return item
+
+
+def block(name, rows, ports):
+    """Rows of items, each with a channel of met3 tracks above it, one a net,
+    fed by straight met2 risers. A net that spans rows, or a port below the
+    top row, climbs a met2 trunk right of every row. Ports leave at the top."""
+    top = Item(name)
+    top.ports = ports.split()
+    cell = top.cell
+    found = [[(x, y, net) for item in items for x, y, net in item.pins] for items in rows]
+    where = {}
+    for r, pins in enumerate(found):
+        for _, _, net in pins:
+            where.setdefault(net, set()).add(r)
+    last = len(rows) - 1
+    trunked = [net for net, seen in where.items() if len(seen) > 1 or net in top.ports and last not in seen]
+
+    # rows and their channels
+    pins, track, y, width = [], {}, 0.0, 0.0
+    for r, items in enumerate(rows):
+        x, placed = 0.0, []
+        for item in items:
+            box = item.cell.dbbox()
+            dx, dy = snap(x - box.left), snap(y - box.bottom)
+            cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(dx, dy)))
+            placed += [(snap(px + dx), snap(py + dy), net) for px, py, net in item.pins]
+            x += box.width() + GAP
+        width = max(width, x)
+        row_top = max([py for _, py, _ in placed] + [y + item.cell.dbbox().height() for item in items])
+        counts = {}
+        for _, _, net in placed:
+            counts[net] = counts.get(net, 0) + 1
+        here = [net for net in counts if counts[net] > 1 or net in trunked]
+        for k, net in enumerate(here):
+            track[r, net] = row_top + 1.8 + k * TRACK
+        pins += [(px, py, net, r) for px, py, net in placed]
+        y = row_top + 1.8 + len(here) * TRACK + 1.6
+    ceiling = y - 1.2
+    xs = [p[0] for p in pins]
+    assert len(xs) == len(set(xs)), f"{name}: two risers share an x"
+    trunk_x = {net: width + k * SLOT for k, net in enumerate(trunked)}
+
+    # risers, tracks and trunks
+    for net in where:
+        own = [p for p in pins if p[2] == net]
+        levels = []
+        for r in sorted(where[net]):
+            mine = sorted(p[0] for p in own if p[3] == r)
+            if (r, net) not in track:
+                continue
+            ty = track[r, net]
+            levels.append(ty)
+            xs = mine + ([trunk_x[net]] if net in trunk_x else [])
+            rect(cell, M3, xs[0] - 0.25, ty - 0.25, xs[-1] + 0.25, ty + 0.25)
+            for px, py, _, _ in (p for p in own if p[3] == r):
+                rect(cell, M2, px - 0.16, py, px + 0.16, ty)
+                via2(cell, px, ty)
+            if net in trunk_x:
+                via2(cell, trunk_x[net], ty)
+        if net in trunk_x:
+            tx = trunk_x[net]
+            rect(cell, M2, tx - 0.16, levels[0], tx + 0.16, ceiling if net in top.ports else levels[-1])
+            if net in top.ports:
+                top.pin(tx, ceiling, net)
+        elif net in top.ports:
+            px, py, _, _ = max(own)
+            rect(cell, M2, px - 0.16, py, px + 0.16, ceiling)
+            top.pin(px, ceiling, net)
+    missing = [port for port in top.ports if port not in where]
+    for k, port in enumerate(missing):
+        px = width + (len(trunked) + k) * SLOT
+        rect(cell, M2, px - 0.16, ceiling - 1.0, px + 0.16, ceiling)
+        top.pin(px, ceiling, port)
+    return top
+
+
+# ---- Bootstrapped switch -----------------------------------------------------
+def tp_bootsw():
+    rows = {"n": [], "p_vdd": [], "p_top": []}
+    for name, kind, nets, w, length in BOOT_MOS:
+        d, g, s, b = nets.split()
+        key = "n" if kind == "n" else "p_" + b
+        rows[key].append(device(kind, d, g, s, w, length))
+    items = [group("bootsw_n", "n", "vss", [rows["n"]]),
+             group("bootsw_pvdd", "p", "vdd", [rows["p_vdd"]]),
+             group("bootsw_ptop", "p", "top", [rows["p_top"]])]
+    items += [mim(f"bootsw_c{k}", t, b, w, length) for k, (t, b, w, length) in enumerate(BOOT_CAPS)]
+    return block("tp_bootsw", [items], "vdd vss in out on")
+
+
+# ---- First stage -------------------------------------------------------------
+def tp_ota1():
+    w, length, nf = OTA1_PAIR
+    units = nf // 2
+    inp, inn = ("n1p", "inp_g", "tail"), ("n1n", "inn_g", "tail")
+    pair = group("ota1_pair", "n", "vssa", [
+        matched("n", w, length, nf, inp, inn, abba(units), dummy=True),
+        matched("n", w, length, nf, inn, inp, abba(units), dummy=True)])
+    tail = group("ota1_tail", "n", "vssa", [[
+        device("n", "tail", "vbn", "vssa", *OTA1_TAIL),
+        device("n", "tail", "vtcm", "vssa", *OTA1_TAIL_CM)]])
+    w, length, nf = OTA1_NCASC
+    ncasc = group("ota1_ncasc", "n", "vssa", [matched(
+        "n", w, length, nf, ("o1p", "vbcn", "n1p"), ("o1n", "vbcn", "n1n"), abba(nf))])
+    w, length, nf = OTA1_PCASC
+    pcasc = group("ota1_pcasc", "p", "vdda", [matched(
+        "p", w, length, nf, ("o1p", "vbcp", "n2p"), ("o1n", "vbcp", "n2n"), abba(nf))])
+    w, length, nf = OTA1_LOAD
+    load = group("ota1_load", "p", "vdda", [matched(
+        "p", w, length, nf, ("n2p", "vbp", "vdda"), ("n2n", "vbp", "vdda"), abba(nf), dummy=True)])
+    return block("tp_ota1", [[tail, pair, ncasc, pcasc, load]],
+                 "vdda vssa inp_g inn_g o1p o1n vbn vtcm vbcn vbcp vbp")
+
+
+# ---- Output stages -----------------------------------------------------------
+def tp_ota2():
+    items = []
+    for side, o1, out, m in (("p", "o1p", "outp", "mp"), ("n", "o1n", "outn", "mn")):
+        half = [res_high_po(f"ota2_rc{side}", m, out, OTA2_RC)]
+        half += mim_array(f"ota2_cc{side}", o1, m, OTA2_CC)
+        half.append(group(f"ota2_sink{side}", "n", "vssa", [[device("n", out, "vbn2", "vssa", *OTA2_SINK)]]))
+        half.append(group(f"ota2_drive{side}", "p", "vdda", [[device("p", out, o1, "vdda", *OTA2_DRIVE)]]))
+        items += half if side == "p" else half[::-1]
+    return block("tp_ota2", [items], "vdda vssa o1p o1n outp outn vbn2")
+
+
+# ---- Common-mode feedback ----------------------------------------------------
+def tp_cmfb(bootsw):
+    items = mim_array("cmfb_csp", "outp", "sense", CMFB_CS)
+    items += mim_array("cmfb_crp", "ap", "bp", CMFB_CR)
+    items += mim_array("cmfb_crn", "an", "bn", CMFB_CR)
+    items += mim_array("cmfb_csn", "outn", "sense", CMFB_CS)
+    switches = [("ap", "outp"), ("bp", "sense"), ("an", "outn"), ("bn", "sense")]
+    items.append(group("cmfb_s2n", "n", "vssa", [[device("n", a, "p2", b, *CMFB_SW_N) for a, b in switches]]))
+    items.append(group("cmfb_s2p", "p", "vdda", [[device("p", a, "p2b", b, *CMFB_SW_P) for a, b in switches]]))
+    items.append(group("cmfb_sense", "p", "vdda", [[
+        device("p", "msd", "sense", "vdda", *CMFB_SENSE),
+        device("p", "vtcm", "vbcp", "msd", *CMFB_CASC)]]))
+    items.append(group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]]))
+    switches = [instance(bootsw, "vdda vssa " + nets) for nets in (
+        "vcm ap p1", "vbcm bp p1", "vcm an p1", "vbcm bn p1", "vcm outp pre", "vcm outn pre", "vbcm sense pre")]
+    return block("tp_cmfb", [items + switches[:3], switches[3:]], "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp")
+
+
+# ---- Core --------------------------------------------------------------------
+def tp_core():
+    bootsw = tp_bootsw()
+    ota1 = tp_ota1()
+    ota2 = tp_ota2()
+    cmfb = tp_cmfb(bootsw)
+    items = [[
+        instance(ota1, "vdda vssa sumn sump o1p o1n vbn vtcm vbcn vbcp vbp"),
+        instance(ota2, "vdda vssa o1p o1n drvp drvn vbn2"),
+        instance(bootsw, "vdda vssa outp outn p1"),
+        instance(bootsw, "vdda vssa o1p o1n p1"),
+    ], [
+        instance(cmfb, "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp"),
+    ]]
+    core = block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
+                 "vbcm vcm p1 p1b p2 p2b pre preb")
+    return core
+
+
+TOPS = {"tp_core": tp_core, "tp_bootsw": tp_bootsw, "tp_ota1": tp_ota1, "tp_ota2": tp_ota2, "tp_cmfb": lambda: tp_cmfb(tp_bootsw())}
+
+# ---- Main -------------------------------------------------------------------
+# A second argument draws one sub-block alone, to check it by itself.
+if __name__ == "__main__":
+    top = TOPS[sys.argv[2] if len(sys.argv) > 2 else "tp_core"]()
+    for x, y, net in top.pins:
+        top.cell.shapes(layout.layer(*LABEL_M2)).insert(db.DText(net, db.DTrans(x, y - 0.2)))
+    top.cell.write(sys.argv[1])
