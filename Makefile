@@ -28,6 +28,21 @@ generated:
 
 include mk/seq.mk
 
+# ---- Layout of the amplifier core ------------------------------------------------------
+# LVS compares against the schematics without their estimated wire loads (cw lines).
+CORE_CELLS := cells/tp_core.spice cells/tp_ota1.spice cells/tp_ota2.spice cells/tp_cmfb.spice cells/tp_bootsw.spice
+
+.PHONY: layout
+layout: build/layout/tp_core.gds build/layout/tp_core.lvs.spice
+
+build/layout/tp_core.gds: layout/tp_core.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/tp_core.py $@
+
+build/layout/tp_core.lvs.spice: $(CORE_CELLS)
+	@mkdir -p build/layout
+	sed '/^cw/d' $(CORE_CELLS) > $@
+
 # ---- Tests -----------------------------------------------------------------------------
 cases:
 	tests/run_cases.sh
