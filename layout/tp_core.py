@@ -28,54 +28,54 @@ CMFB_SENSE   = (13.8, 0.5,  3)
 CMFB_CASC    = (13.8, 0.35, 3)
 CMFB_DIODE   = (7,    0.5,  1)
 
-# Bootstrapped switch: name, type, drain gate source body, w, l
+# Bootstrapped switch: name, type, drain gate source body, w, l, nf
 BOOT_MOS = [
-    ("xmain", "n", "out gate in vss",   6,    0.15),
-    ("xtc",   "p", "top gate vdd top",  1,    0.18),
-    ("xbn",   "n", "bot db vss vss",    2,    0.15),
-    ("xtg",   "p", "gate xg top top",   3,    0.18),
-    ("xxp",   "p", "xg gate top top",   0.42, 0.18),
-    ("xxn1",  "n", "xg on bot vss",     0.42, 0.15),
-    ("xxn2",  "n", "xg gate bot vss",   0.42, 0.15),
-    ("xgc",   "n", "gate vdd ng vss",   2,    0.15),
-    ("xgd",   "n", "ng gdn vss vss",    2,    0.15),
-    ("xbin",  "n", "bot wg in vss",     0.42, 0.3),
-    ("xw",    "p", "wg qg top top",     1,    0.18),
-    ("xqp",   "p", "qg wg top top",     0.42, 0.3),
-    ("xq1",   "n", "qg d bot vss",      0.84, 0.15),
-    ("xq2",   "n", "qg wg bot vss",     0.42, 0.15),
-    ("xwc",   "n", "wg vdd nw vss",     1,    0.15),
-    ("xwd",   "n", "nw wpd vss vss",    1,    0.15),
-    ("xi1p",  "p", "onb on vdd vdd",    0.84, 0.18),
-    ("xi1n",  "n", "onb on vss vss",    0.42, 0.15),
-    ("xi2p",  "p", "late onb vdd vdd",  0.84, 0.18),
-    ("xi2n",  "n", "late onb vss vss",  0.42, 0.15),
-    ("xg1p",  "p", "gm on vdd vdd",     0.84, 0.18),
-    ("xg2p",  "p", "gdn late gm vdd",   0.84, 0.18),
-    ("xg1n",  "n", "gdn on vss vss",    0.42, 0.15),
-    ("xg2n",  "n", "gdn late vss vss",  0.42, 0.15),
-    ("xd1p",  "p", "s1p late vdd vdd",  0.42, 0.18),
-    ("xd1q",  "p", "n1 vss s1p vdd",    0.42, 0.18),
-    ("xd1n",  "n", "s1n late vss vss",  0.42, 0.15),
-    ("xd1m",  "n", "n1 vdd s1n vss",    0.42, 0.15),
-    ("xd2p",  "p", "s2p n1 vdd vdd",    0.42, 0.18),
-    ("xd2q",  "p", "n2 vss s2p vdd",    0.42, 0.25),
-    ("xd2n",  "n", "s2n n1 vss vss",    0.42, 0.15),
-    ("xd2m",  "n", "n2 vdd s2n vss",    0.42, 0.25),
-    ("xa1p",  "p", "db on vdd vdd",     0.84, 0.18),
-    ("xa2p",  "p", "db n2 vdd vdd",     0.42, 0.18),
-    ("xa1n",  "n", "db n2 na vss",      0.42, 0.15),
-    ("xa2n",  "n", "na on vss vss",     0.84, 0.15),
-    ("xi3p",  "p", "d db vdd vdd",      0.84, 0.18),
-    ("xi3n",  "n", "d db vss vss",      0.42, 0.15),
-    ("xe1p",  "p", "dbb d vdd vdd",     0.84, 0.18),
-    ("xe1n",  "n", "dbb d vss vss",     0.42, 0.15),
-    ("xe2p",  "p", "dd dbb vdd vdd",    0.84, 0.18),
-    ("xe2n",  "n", "dd dbb vss vss",    0.42, 0.15),
-    ("xf1p",  "p", "fm d vdd vdd",      0.84, 0.18),
-    ("xf2p",  "p", "wpd dd fm vdd",     0.84, 0.18),
-    ("xf1n",  "n", "wpd d vss vss",     0.42, 0.15),
-    ("xf2n",  "n", "wpd dd vss vss",    0.42, 0.15),
+    ("xmain", "n", "out gate in vss",   6,    0.15, 1),
+    ("xtc",   "p", "top gate vdd top",  1,    0.18, 1),
+    ("xbn",   "n", "bot db vss vss",    2,    0.15, 1),
+    ("xtg",   "p", "gate xg top top",   3,    0.18, 1),
+    ("xxp",   "p", "xg gate top top",   0.42, 0.18, 1),
+    ("xxn1",  "n", "xg on bot vss",     0.42, 0.15, 1),
+    ("xxn2",  "n", "xg gate bot vss",   0.42, 0.15, 1),
+    ("xgc",   "n", "gate vdd ng vss",   2,    0.15, 1),
+    ("xgd",   "n", "ng gdn vss vss",    2,    0.15, 1),
+    ("xbin",  "n", "bot wg in vss",     0.42, 0.3,  1),
+    ("xw",    "p", "wg qg top top",     1,    0.18, 1),
+    ("xqp",   "p", "qg wg top top",     0.42, 0.3,  1),
+    ("xq1",   "n", "qg d bot vss",      0.84, 0.15, 1),
+    ("xq2",   "n", "qg wg bot vss",     0.42, 0.15, 1),
+    ("xwc",   "n", "wg vdd nw vss",     1,    0.15, 1),
+    ("xwd",   "n", "nw wpd vss vss",    1,    0.15, 1),
+    ("xi1p",  "p", "onb on vdd vdd",    0.84, 0.18, 1),
+    ("xi1n",  "n", "onb on vss vss",    0.42, 0.15, 1),
+    ("xi2p",  "p", "late onb vdd vdd",  0.84, 0.18, 1),
+    ("xi2n",  "n", "late onb vss vss",  0.42, 0.15, 1),
+    ("xg1p",  "p", "gm on vdd vdd",     0.84, 0.18, 1),
+    ("xg2p",  "p", "gdn late gm vdd",   0.84, 0.18, 1),
+    ("xg1n",  "n", "gdn on vss vss",    0.42, 0.15, 1),
+    ("xg2n",  "n", "gdn late vss vss",  0.42, 0.15, 1),
+    ("xd1p",  "p", "s1p late vdd vdd",  0.42, 0.18, 1),
+    ("xd1q",  "p", "n1 vss s1p vdd",    0.42, 0.18, 1),
+    ("xd1n",  "n", "s1n late vss vss",  0.42, 0.15, 1),
+    ("xd1m",  "n", "n1 vdd s1n vss",    0.42, 0.15, 1),
+    ("xd2p",  "p", "s2p n1 vdd vdd",    0.42, 0.18, 1),
+    ("xd2q",  "p", "n2 vss s2p vdd",    0.42, 0.25, 1),
+    ("xd2n",  "n", "s2n n1 vss vss",    0.42, 0.15, 1),
+    ("xd2m",  "n", "n2 vdd s2n vss",    0.42, 0.25, 1),
+    ("xa1p",  "p", "db on vdd vdd",     0.84, 0.18, 1),
+    ("xa2p",  "p", "db n2 vdd vdd",     0.42, 0.18, 1),
+    ("xa1n",  "n", "db n2 na vss",      0.42, 0.15, 1),
+    ("xa2n",  "n", "na on vss vss",     0.84, 0.15, 1),
+    ("xi3p",  "p", "d db vdd vdd",      0.84, 0.18, 1),
+    ("xi3n",  "n", "d db vss vss",      0.42, 0.15, 1),
+    ("xe1p",  "p", "dbb d vdd vdd",     0.84, 0.18, 1),
+    ("xe1n",  "n", "dbb d vss vss",     0.42, 0.15, 1),
+    ("xe2p",  "p", "dd dbb vdd vdd",    0.84, 0.18, 1),
+    ("xe2n",  "n", "dd dbb vss vss",    0.42, 0.15, 1),
+    ("xf1p",  "p", "fm d vdd vdd",      0.84, 0.18, 1),
+    ("xf2p",  "p", "wpd dd fm vdd",     0.84, 0.18, 1),
+    ("xf1n",  "n", "wpd d vss vss",     0.42, 0.15, 1),
+    ("xf2n",  "n", "wpd dd vss vss",    0.42, 0.15, 1),
 ]
 # Bootstrapped switch capacitors: top plate, bottom plate, w, l
 BOOT_CAPS = [
@@ -97,6 +97,8 @@ BAR = 0.5          # met1 bar pitch
 SLOT = 0.6         # met2 riser pitch
 TRACK = 0.8        # met3 track pitch
 GAP = 2.0          # between items of a row, over the n-well spacing
+
+CLOCKS = {"p1", "p1b", "p2", "p2b", "pre", "preb", "on"}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -137,9 +139,9 @@ def via3(cell, x, y):
 class Item:
     """A drawn cell with the points where its nets leave upwards on met2."""
 
-    def __init__(self, name):
-        self.cell = layout.create_cell(name)
-        self.pins = []
+    def __init__(self, name=None, cell=None, pins=()):
+        self.cell = cell or layout.create_cell(name)
+        self.pins = list(pins)
 
     def pin(self, x, y, net):
         self.pins.append((snap(x), snap(y), net))
@@ -185,54 +187,46 @@ def abba(count):
     return "".join("ABBA"[i % 4] for i in range(count))
 
 
+def bars(places, taken):
+    """Met1 bars for the nets at places [(x, net)], packed onto as few levels
+    as their spans allow. Each bar takes its riser at one of its own contacts
+    that is clear of every riser already taken; met2 crosses the devices."""
+    nets = {}
+    for x, net in places:
+        nets.setdefault(net, []).append(x)
+    spans = {}
+    for net, xs in nets.items():
+        near = sorted(xs) + sorted((x + k * 0.05 * sign for x in xs for k in range(1, 80) for sign in (1, -1)),
+                                   key=lambda c: min(abs(c - x) for x in xs))
+        riser = snap(next(c for c in near if all(abs(c - t) >= SLOT for t in taken)))
+        taken.append(riser)
+        spans[net] = (min(xs + [riser]) - 0.16, max(xs + [riser]) + 0.16, riser)
+    ends, level = [], {}
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        lo, hi, _ = spans[net]
+        k = next((k for k, end in enumerate(ends) if end + 0.3 <= lo), len(ends))
+        ends[k:k + 1] = [hi]
+        level[net] = k
+    return spans, level, len(ends)
+
+
 def group(name, kind, body, rows):
     """Rows of transistor arrays in one guard ring.
 
     S/D columns run down on li1 to met1 bars, one a net, and gates run up to
-    bars above the row. Every bar meets its own met2 riser in a zone on the
-    left, so a riser crosses nothing but other layers on its way up."""
+    bars above the row. Each bar rises on met2 from one of its contacts."""
     item = Item(name)
     cell = item.cell
-    plans = []
+    taken, y, right = [], 0.0, 0.0
     for row in rows:
-        bottom = list(dict.fromkeys(net for a in row for net in a["cols"]))
-        top = list(dict.fromkeys(net for a in row for net in a["gates"]))
-        plans.append((row, bottom, top))
-    slots = sum(len(b) + len(t) for _, b, t in plans) + 1
-    zone = 0.4 + slots * SLOT
-    slot = iter(range(slots))
-    left = zone + 0.3
-    y = 0.0
-    right = left
-    for row, bottom, top in plans:
-        wmax = max(a["wf"] for a in row)
-        bar_y = {net: y + 0.25 + (len(bottom) - 1 - k) * BAR for k, net in enumerate(bottom)}
-        y0 = y + len(bottom) * BAR + 0.35
-        gate_y = y0 + wmax + 0.3 + 0.35 + 0.45
-        top_y = {net: gate_y + m * BAR for m, net in enumerate(top)}
-        reach = {}
-        x = left
+        # columns and gate contacts, along x
+        x, cols, spots, runs = 0.0, [], [], []
         for a in row:
             pitch = a["l"] + SD
             nf = len(a["gates"])
-            x1 = x + SD * 0.5 + nf * pitch + SD * 0.5
-            rect(cell, DIFF, x, y0, x1, y0 + a["wf"])
-            # contacts down each S/D column
-            count = max(1, int((a["wf"] - 0.12 + 0.17) / 0.34))
-            for j, net in enumerate(a["cols"]):
-                cx = x + SD / 2 + j * pitch
-                c0 = y0 + a["wf"] / 2 - (count * 0.34 - 0.17) / 2
-                for n in range(count):
-                    rect(cell, LICON, cx - 0.085, c0 + n * 0.34, cx + 0.085, c0 + n * 0.34 + 0.17)
-                li_top = c0 + (count - 1) * 0.34 + 0.17 + 0.08
-                rect(cell, LI, cx - 0.085, bar_y[net] - 0.085, cx + 0.085, li_top)
-                square(cell, MCON, cx, bar_y[net], 0.17)
-                reach[net] = max(reach.get(net, 0), cx)
-            # gates, joined in runs of one net
-            yt = y0 + a["wf"] + 0.3
-            for i in range(nf):
-                gx = x + SD + i * pitch
-                rect(cell, POLY, gx, y0 - 0.13, gx + a["l"], yt + 0.35)
+            a["x"] = x
+            a["x1"] = x + SD + nf * pitch
+            cols += [(x + SD / 2 + j * pitch, net) for j, net in enumerate(a["cols"])]
             i = 0
             while i < nf:
                 j = i
@@ -241,29 +235,62 @@ def group(name, kind, body, rows):
                 gx0 = x + SD + i * pitch
                 gx1 = x + SD + j * pitch + a["l"]
                 mid = (gx0 + gx1) / 2
-                half = max((gx1 - gx0) / 2, 0.135)
-                rect(cell, POLY, mid - half, yt, mid + half, yt + 0.35)
-                net = a["gates"][i]
-                spots = [mid] if gx1 - gx0 < 2.5 else [gx0 + 0.2 + k * 2.0 for k in range(int((gx1 - gx0 - 0.4) / 2.0) + 1)]
-                for cx in spots:
-                    square(cell, LICON, cx, yt + 0.175, 0.17)
-                    rect(cell, LI, cx - 0.085, yt + 0.175 - 0.165, cx + 0.085, top_y[net] + 0.085)
-                    square(cell, MCON, cx, top_y[net], 0.17)
-                    reach[net] = max(reach.get(net, 0), cx)
+                runs.append((a, gx0, gx1, mid))
+                some = [mid] if gx1 - gx0 < 2.5 else [gx0 + 0.2 + k * 2.0 for k in range(int((gx1 - gx0 - 0.4) / 2.0) + 1)]
+                spots += [(cx, a["gates"][i]) for cx in some]
                 i = j + 1
-            rect(cell, NPC, x, yt + 0.175 - 0.185, x1, yt + 0.175 + 0.185)
-            x = x1 + 0.45
+            x = a["x1"] + 0.45
         x_end = x - 0.45
-        implant = NSDM if kind == "n" else PSDM
-        rect(cell, implant, left - 0.125, y0 - 0.125, x_end + 0.125, y0 + wmax + 0.125)
-        for net, by in list(bar_y.items()) + list(top_y.items()):
-            sx = 0.4 + next(slot) * SLOT
-            rect(cell, M1, sx - 0.16, by - 0.16, reach[net] + 0.16, by + 0.16)
-            via1(cell, sx, by)
-            item.pin(sx, by, net)
         right = max(right, x_end)
-        y = gate_y + len(top) * BAR + 0.2
-    ring(item, kind, body, -0.9, -0.9, right + 0.9, y + 0.6, 0.4 + next(slot) * SLOT)
+
+        # bar levels
+        low, low_level, nb = bars(cols, taken)
+        high, high_level, nt = bars(spots, taken)
+        low_y = {net: y + 0.25 + (nb - 1 - k) * BAR for net, k in low_level.items()}
+        wmax = max(a["wf"] for a in row)
+        y0 = y + nb * BAR + 0.35
+        gate_y = y0 + wmax + 0.3 + 0.35 + 0.45
+        high_y = {net: gate_y + k * BAR for net, k in high_level.items()}
+
+        # diffusion, S/D contacts and gates
+        for a in row:
+            rect(cell, DIFF, a["x"], y0, a["x1"], y0 + a["wf"])
+            count = max(1, int((a["wf"] - 0.12 + 0.17) / 0.34))
+            c0 = y0 + a["wf"] / 2 - (count * 0.34 - 0.17) / 2
+            li_top = c0 + (count - 1) * 0.34 + 0.17 + 0.08
+            pitch = a["l"] + SD
+            for j, net in enumerate(a["cols"]):
+                cx = a["x"] + SD / 2 + j * pitch
+                for n in range(count):
+                    rect(cell, LICON, cx - 0.085, c0 + n * 0.34, cx + 0.085, c0 + n * 0.34 + 0.17)
+                rect(cell, LI, cx - 0.085, low_y[net] - 0.085, cx + 0.085, li_top)
+                square(cell, MCON, cx, low_y[net], 0.17)
+            yt = y0 + a["wf"] + 0.3
+            for i in range(len(a["gates"])):
+                gx = a["x"] + SD + i * pitch
+                rect(cell, POLY, gx, y0 - 0.13, gx + a["l"], yt + 0.35)
+            rect(cell, NPC, a["x"], yt - 0.01, a["x1"], yt + 0.36)
+        for a, gx0, gx1, mid in runs:
+            yt = y0 + a["wf"] + 0.3
+            half = max((gx1 - gx0) / 2, 0.135)
+            rect(cell, POLY, mid - half, yt, mid + half, yt + 0.35)
+        for cx, net in spots:
+            a = next(a for a in row if a["x"] <= cx <= a["x1"])
+            yt = y0 + a["wf"] + 0.3
+            square(cell, LICON, cx, yt + 0.175, 0.17)
+            rect(cell, LI, cx - 0.085, yt + 0.01, cx + 0.085, high_y[net] + 0.085)
+            square(cell, MCON, cx, high_y[net], 0.17)
+        rect(cell, NSDM if kind == "n" else PSDM, -0.125, y0 - 0.125, x_end + 0.125, y0 + wmax + 0.125)
+
+        # bars and their risers
+        for spans, bar_y in ((low, low_y), (high, high_y)):
+            for net, (lo, hi, riser) in spans.items():
+                rect(cell, M1, lo, bar_y[net] - 0.16, hi, bar_y[net] + 0.16)
+                via1(cell, riser, bar_y[net])
+                item.pin(riser, bar_y[net], net)
+        y = gate_y + nt * BAR + 0.2
+    left = min(taken + [0.0]) - 0.3
+    ring(item, kind, body, left - 1.5, -0.9, right + 0.9, y + 0.6, left - 0.9)
     return item
 
 
@@ -352,12 +379,8 @@ def res_high_po(name, a, b, length):
 # ---- Rows and channels -------------------------------------------------------
 def instance(child, nets):
     """A placed block as an item of its parent, its ports renamed."""
-    ports = child.ports
-    mapping = dict(zip(ports, nets.split()))
-    item = Item.__new__(Item)
-    item.cell = child.cell
-    item.pins = [(x, y, mapping[net]) for x, y, net in child.pins]
-    return item
+    mapping = dict(zip(child.ports, nets.split()))
+    return Item(cell=child.cell, pins=[(x, y, mapping[net]) for x, y, net in child.pins])
 
 
 def block(name, rows, ports):
@@ -391,10 +414,19 @@ def block(name, rows, ports):
         for _, _, net in placed:
             counts[net] = counts.get(net, 0) + 1
         here = [net for net in counts if counts[net] > 1 or net in trunked]
-        for k, net in enumerate(here):
-            track[r, net] = row_top + 1.8 + k * TRACK
+        spans = {net: [px for px, _, n in placed if n == net] for net in here}
+        # clocks are packed above the other nets, one empty level apart
+        level = 0
+        for kind in (False, True):
+            ends = []
+            for net in sorted((n for n in here if (n in CLOCKS) == kind), key=lambda n: min(spans[n])):
+                lo, hi = min(spans[net]), 1e9 if net in trunked else max(spans[net])
+                k = next((k for k, end in enumerate(ends) if end + 0.9 <= lo), len(ends))
+                ends[k:k + 1] = [hi]
+                track[r, net] = row_top + 1.8 + (level + k) * TRACK
+            level += len(ends) + (1 if ends and not kind else 0)
         pins += [(px, py, net, r) for px, py, net in placed]
-        y = row_top + 1.8 + len(here) * TRACK + 1.6
+        y = row_top + 1.8 + level * TRACK + 1.6
     ceiling = y - 1.2
     xs = [p[0] for p in pins]
     assert len(xs) == len(set(xs)), f"{name}: two risers share an x"
@@ -437,10 +469,10 @@ def block(name, rows, ports):
 # ---- Bootstrapped switch -----------------------------------------------------
 def tp_bootsw():
     rows = {"n": [], "p_vdd": [], "p_top": []}
-    for name, kind, nets, w, length in BOOT_MOS:
+    for name, kind, nets, w, length, nf in BOOT_MOS:
         d, g, s, b = nets.split()
         key = "n" if kind == "n" else "p_" + b
-        rows[key].append(device(kind, d, g, s, w, length))
+        rows[key].append(device(kind, d, g, s, w, length, nf))
     items = [group("bootsw_n", "n", "vss", [rows["n"]]),
              group("bootsw_pvdd", "p", "vdd", [rows["p_vdd"]]),
              group("bootsw_ptop", "p", "top", [rows["p_top"]])]
@@ -499,7 +531,8 @@ def tp_cmfb(bootsw):
     items.append(group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]]))
     switches = [instance(bootsw, "vdda vssa " + nets) for nets in (
         "vcm ap p1", "vbcm bp p1", "vcm an p1", "vbcm bn p1", "vcm outp pre", "vcm outn pre", "vbcm sense pre")]
-    return block("tp_cmfb", [items + switches[:3], switches[3:]], "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp")
+    return block("tp_cmfb", [items + switches[:3], switches[3:]],
+                 "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp")
 
 
 # ---- Core --------------------------------------------------------------------
@@ -508,23 +541,30 @@ def tp_core():
     ota1 = tp_ota1()
     ota2 = tp_ota2()
     cmfb = tp_cmfb(bootsw)
+    # The first stage sits in the top row, so the summing nodes leave straight
+    # up and run beside no clock or output track.
     items = [[
+        instance(cmfb, "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp"),
+    ], [
+        instance(bootsw, "vdda vssa o1p o1n p1"),
         instance(ota1, "vdda vssa sumn sump o1p o1n vbn vtcm vbcn vbcp vbp"),
         instance(ota2, "vdda vssa o1p o1n drvp drvn vbn2"),
         instance(bootsw, "vdda vssa outp outn p1"),
-        instance(bootsw, "vdda vssa o1p o1n p1"),
-    ], [
-        instance(cmfb, "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp"),
     ]]
-    core = block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
+    return block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
                  "vbcm vcm p1 p1b p2 p2b pre preb")
-    return core
 
 
-TOPS = {"tp_core": tp_core, "tp_bootsw": tp_bootsw, "tp_ota1": tp_ota1, "tp_ota2": tp_ota2, "tp_cmfb": lambda: tp_cmfb(tp_bootsw())}
-
-# ---- Main -------------------------------------------------------------------
+# ---- Main --------------------------------------------------------------------
 # A second argument draws one sub-block alone, to check it by itself.
+TOPS = {
+    "tp_core":   tp_core,
+    "tp_bootsw": tp_bootsw,
+    "tp_ota1":   tp_ota1,
+    "tp_ota2":   tp_ota2,
+    "tp_cmfb":   lambda: tp_cmfb(tp_bootsw()),
+}
+
 if __name__ == "__main__":
     top = TOPS[sys.argv[2] if len(sys.argv) > 2 else "tp_core"]()
     for x, y, net in top.pins:
