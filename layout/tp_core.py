@@ -99,6 +99,9 @@ TRACK = 0.8        # met3 track pitch
 GAP = 2.0          # between items of a row, over the n-well spacing
 
 CLOCKS = {"p1", "p1b", "p2", "p2b", "pre", "preb", "on"}
+PAIRS = {"sump": "sumn", "inp_g": "inn_g", "n1p": "n1n", "n2p": "n2n", "o1p": "o1n", "mp": "mn",
+         "drvp": "drvn", "outp": "outn", "ap": "an", "bp": "bn"}
+PAIRS.update({n: p for p, n in PAIRS.items()})
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -377,6 +380,20 @@ def res_high_po(name, a, b, length):
 
 
 # ---- Rows and channels -------------------------------------------------------
+def pack(entries):
+    """Channel levels for entries (nets, lo, hi, guarded), left edge first."""
+    ends, levels = [], {}
+    for nets, lo, hi, guarded in sorted(entries, key=lambda entry: entry[1]):
+        need = len(nets) + 2 * guarded
+        k = 0
+        while any(k + i < len(ends) and ends[k + i] + 0.9 > lo for i in range(need)):
+            k += 1
+        ends += [-1e9] * (k + need - len(ends))
+        ends[k:k + need] = [hi] * need
+        levels.update((net, k + guarded + i) for i, net in enumerate(nets))
+    return levels, len(ends)
+
+
 def instance(child, nets):
     """A placed block as an item of its parent, its ports renamed."""
     mapping = dict(zip(child.ports, nets.split()))
@@ -415,16 +432,20 @@ def block(name, rows, ports):
             counts[net] = counts.get(net, 0) + 1
         here = [net for net in counts if counts[net] > 1 or net in trunked]
         spans = {net: [px for px, _, n in placed if n == net] for net in here}
-        # clocks are packed above the other nets, one empty level apart
+        # pairs side by side with an empty level round them, clocks on top
         level = 0
-        for kind in (False, True):
-            ends = []
-            for net in sorted((n for n in here if (n in CLOCKS) == kind), key=lambda n: min(spans[n])):
-                lo, hi = min(spans[net]), 1e9 if net in trunked else max(spans[net])
-                k = next((k for k, end in enumerate(ends) if end + 0.9 <= lo), len(ends))
-                ends[k:k + 1] = [hi]
+        for clocks in (False, True):
+            entries, done = [], set()
+            for net in (n for n in here if (n in CLOCKS) == clocks and n not in done):
+                nets = (net, PAIRS[net]) if PAIRS.get(net) in here else (net,)
+                done.update(nets)
+                xs = [x for n in nets for x in spans[n]]
+                hi = 1e9 if any(n in trunked for n in nets) else max(xs)
+                entries.append((nets, min(xs), hi, len(nets) > 1))
+            levels, count = pack(entries)
+            for net, k in levels.items():
                 track[r, net] = row_top + 1.8 + (level + k) * TRACK
-            level += len(ends) + (1 if ends and not kind else 0)
+            level += count + (1 if count and not clocks else 0)
         pins += [(px, py, net, r) for px, py, net in placed]
         y = row_top + 1.8 + level * TRACK + 1.6
     ceiling = y - 1.2
@@ -545,11 +566,11 @@ def tp_core():
     # up and run beside no clock or output track.
     items = [[
         instance(cmfb, "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp"),
+        instance(bootsw, "vdda vssa outp outn p1"),
     ], [
         instance(bootsw, "vdda vssa o1p o1n p1"),
         instance(ota1, "vdda vssa sumn sump o1p o1n vbn vtcm vbcn vbcp vbp"),
         instance(ota2, "vdda vssa o1p o1n drvp drvn vbn2"),
-        instance(bootsw, "vdda vssa outp outn p1"),
     ]]
     return block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
                  "vbcm vcm p1 p1b p2 p2b pre preb")
