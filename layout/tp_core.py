@@ -514,10 +514,10 @@ def tp_ota1():
         device("n", "tail", "vtcm", "vssa", *OTA1_TAIL_CM)]])
     w, length, nf = OTA1_NCASC
     ncasc = group("ota1_ncasc", "n", "vssa", [matched(
-        "n", w, length, nf, ("o1p", "vbcn", "n1p"), ("o1n", "vbcn", "n1n"), abba(nf))])
+        "n", w, length, nf, ("o1p", "vbcn", "n1p"), ("o1n", "vbcn", "n1n"), abba(nf), dummy=True)])
     w, length, nf = OTA1_PCASC
     pcasc = group("ota1_pcasc", "p", "vdda", [matched(
-        "p", w, length, nf, ("o1p", "vbcp", "n2p"), ("o1n", "vbcp", "n2n"), abba(nf))])
+        "p", w, length, nf, ("o1p", "vbcp", "n2p"), ("o1n", "vbcp", "n2n"), abba(nf), dummy=True)])
     w, length, nf = OTA1_LOAD
     load = group("ota1_load", "p", "vdda", [matched(
         "p", w, length, nf, ("n2p", "vbp", "vdda"), ("n2n", "vbp", "vdda"), abba(nf), dummy=True)])
