@@ -35,7 +35,7 @@ CORE_CELLS := cells/tp_core.spice cells/tp_ota1.spice cells/tp_ota2.spice cells/
 .PHONY: layout
 layout: build/layout/tp_core.gds build/layout/tp_core.lvs.spice
 
-build/layout/tp_core.gds: layout/tp_core.py
+build/layout/tp_core.gds: layout/tp_core.py $(CORE_CELLS)
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/tp_core.py $@
 

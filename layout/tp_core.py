@@ -3,86 +3,65 @@
 # ==============================================================================
 import math
 import sys
+from pathlib import Path
 
 import klayout.db as db
 
 # ---- Device sizes ------------------------------------------------------------
-# MOS groups are (w, l, nf) as in the SPICE files, w the total width.
-OTA1_PAIR    = (48,   0.25, 20)
-OTA1_TAIL    = (112,  1,    14)
-OTA1_TAIL_CM = (28,   0.5,  4)
-OTA1_NCASC   = (24,   0.25, 20)
-OTA1_PCASC   = (40,   0.35, 20)
-OTA1_LOAD    = (48,   0.5,  20)
+# Sizes come from the cells' SPICE files, so a resized cell is drawn as it
+# stands. MOS sizes are (w, l, nf), w the total width. Each MIM array is drawn
+# as units of equal area, their count given here.
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-OTA2_DRIVE   = (160,  0.25, 16)
-OTA2_SINK    = (60,   0.5,  40)
-OTA2_CC      = (17.17, 17.17, 4)     # w, l, units
-OTA2_RC      = 1.6                   # res_high_po_1p41 length
 
-CMFB_CS      = (5.33, 5.33, 4)       # w, l, units
-CMFB_CR      = (2.59, 2.59, 1)
-CMFB_SW_N    = (1,    0.15, 1)
-CMFB_SW_P    = (2,    0.18, 1)
-CMFB_SENSE   = (13.8, 0.5,  3)
-CMFB_CASC    = (13.8, 0.35, 3)
-CMFB_DIODE   = (7,    0.5,  1)
+def instances(cell):
+    """Devices of a cell's file: name -> (nets, model, parameters)."""
+    found = {}
+    for line in (CELLS / f"{cell}.spice").read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0].startswith("x") and "=" in words[-1]:
+            nets = [word for word in words[1:] if "=" not in word]
+            values = {key: float(value) for key, value in (word.split("=") for word in words if "=" in word)}
+            found[words[0]] = (nets[:-1], nets[-1], values)
+    return found
 
-# Bootstrapped switch: name, type, drain gate source body, w, l, nf
-BOOT_MOS = [
-    ("xmain", "n", "out gate in vss",   6,    0.15, 1),
-    ("xtc",   "p", "top gate vdd top",  1,    0.18, 1),
-    ("xbn",   "n", "bot db vss vss",    2,    0.15, 1),
-    ("xtg",   "p", "gate xg top top",   3,    0.18, 1),
-    ("xxp",   "p", "xg gate top top",   0.42, 0.18, 1),
-    ("xxn1",  "n", "xg on bot vss",     0.42, 0.15, 1),
-    ("xxn2",  "n", "xg gate bot vss",   0.42, 0.15, 1),
-    ("xgc",   "n", "gate vdd ng vss",   2,    0.15, 1),
-    ("xgd",   "n", "ng gdn vss vss",    2,    0.15, 1),
-    ("xbin",  "n", "bot wg in vss",     0.42, 0.3,  1),
-    ("xw",    "p", "wg qg top top",     1,    0.18, 1),
-    ("xqp",   "p", "qg wg top top",     0.42, 0.3,  1),
-    ("xq1",   "n", "qg d bot vss",      0.84, 0.15, 1),
-    ("xq2",   "n", "qg wg bot vss",     0.42, 0.15, 1),
-    ("xwc",   "n", "wg vdd nw vss",     1,    0.15, 1),
-    ("xwd",   "n", "nw wpd vss vss",    1,    0.15, 1),
-    ("xi1p",  "p", "onb on vdd vdd",    0.84, 0.18, 1),
-    ("xi1n",  "n", "onb on vss vss",    0.42, 0.15, 1),
-    ("xi2p",  "p", "late onb vdd vdd",  0.84, 0.18, 1),
-    ("xi2n",  "n", "late onb vss vss",  0.42, 0.15, 1),
-    ("xg1p",  "p", "gm on vdd vdd",     0.84, 0.18, 1),
-    ("xg2p",  "p", "gdn late gm vdd",   0.84, 0.18, 1),
-    ("xg1n",  "n", "gdn on vss vss",    0.42, 0.15, 1),
-    ("xg2n",  "n", "gdn late vss vss",  0.42, 0.15, 1),
-    ("xd1p",  "p", "s1p late vdd vdd",  0.42, 0.18, 1),
-    ("xd1q",  "p", "n1 vss s1p vdd",    0.42, 0.18, 1),
-    ("xd1n",  "n", "s1n late vss vss",  0.42, 0.15, 1),
-    ("xd1m",  "n", "n1 vdd s1n vss",    0.42, 0.15, 1),
-    ("xd2p",  "p", "s2p n1 vdd vdd",    0.42, 0.18, 1),
-    ("xd2q",  "p", "n2 vss s2p vdd",    0.42, 0.25, 1),
-    ("xd2n",  "n", "s2n n1 vss vss",    0.42, 0.15, 1),
-    ("xd2m",  "n", "n2 vdd s2n vss",    0.42, 0.25, 1),
-    ("xa1p",  "p", "db on vdd vdd",     0.84, 0.18, 1),
-    ("xa2p",  "p", "db n2 vdd vdd",     0.42, 0.18, 1),
-    ("xa1n",  "n", "db n2 na vss",      0.42, 0.15, 1),
-    ("xa2n",  "n", "na on vss vss",     0.84, 0.15, 1),
-    ("xi3p",  "p", "d db vdd vdd",      0.84, 0.18, 1),
-    ("xi3n",  "n", "d db vss vss",      0.42, 0.15, 1),
-    ("xe1p",  "p", "dbb d vdd vdd",     0.84, 0.18, 1),
-    ("xe1n",  "n", "dbb d vss vss",     0.42, 0.15, 1),
-    ("xe2p",  "p", "dd dbb vdd vdd",    0.84, 0.18, 1),
-    ("xe2n",  "n", "dd dbb vss vss",    0.42, 0.15, 1),
-    ("xf1p",  "p", "fm d vdd vdd",      0.84, 0.18, 1),
-    ("xf2p",  "p", "wpd dd fm vdd",     0.84, 0.18, 1),
-    ("xf1n",  "n", "wpd d vss vss",     0.42, 0.15, 1),
-    ("xf2n",  "n", "wpd dd vss vss",    0.42, 0.15, 1),
-]
-# Bootstrapped switch capacitors: top plate, bottom plate, w, l
-BOOT_CAPS = [
-    ("top", "bot", 9.85, 9.85),
-    ("n1",  "vss", 1,    1),
-    ("n2",  "vss", 1.2,  1.2),
-]
+
+def mos(cell, name):
+    values = instances(cell)[name][2]
+    return values["w"], values["l"], int(values.get("nf", 1))
+
+
+def mim_units(cell, name, units):
+    values = instances(cell)[name][2]
+    return values["w"], values["l"], units
+
+
+OTA1_PAIR    = mos("tp_ota1", "xinp")
+OTA1_TAIL    = mos("tp_ota1", "xtf")
+OTA1_TAIL_CM = mos("tp_ota1", "xtc")
+OTA1_NCASC   = mos("tp_ota1", "xcnp")
+OTA1_PCASC   = mos("tp_ota1", "xcpp")
+OTA1_LOAD    = mos("tp_ota1", "xlp")
+
+OTA2_DRIVE   = mos("tp_ota2", "xdp")
+OTA2_SINK    = mos("tp_ota2", "xlp")
+OTA2_CC      = mim_units("tp_ota2", "xccp", 4)
+OTA2_RC      = instances("tp_ota2")["xrcp"][2]["l"]
+
+CMFB_CS      = mim_units("tp_cmfb", "xcsp", 4)
+CMFB_CR      = mim_units("tp_cmfb", "xcrp", 1)
+CMFB_SW_N    = mos("tp_cmfb", "xs2apn")
+CMFB_SW_P    = mos("tp_cmfb", "xs2app")
+CMFB_SENSE   = mos("tp_cmfb", "xms")
+CMFB_CASC    = mos("tp_cmfb", "xmc")
+CMFB_DIODE   = mos("tp_cmfb", "xmd")
+
+# Bootstrapped switch: name, type, "drain gate source body", w, l, nf, and
+# capacitors as top plate, bottom plate, w, l
+BOOT = instances("tp_bootsw")
+BOOT_MOS = [(name, model.split("__")[1][0], " ".join(nets), *mos("tp_bootsw", name))
+            for name, (nets, model, _) in BOOT.items() if "fet" in model]
+BOOT_CAPS = [(*nets, values["w"], values["l"]) for nets, model, values in BOOT.values() if "cap_mim" in model]
 
 # ---- Layers ------------------------------------------------------------------
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
