@@ -363,13 +363,13 @@ def pack(entries):
     """Channel levels for entries (nets, lo, hi, guarded), left edge first."""
     ends, levels = [], {}
     for nets, lo, hi, guarded in sorted(entries, key=lambda entry: entry[1]):
-        need = len(nets) + 2 * guarded
+        need = len(nets) * (1 + guarded) + guarded
         k = 0
         while any(k + i < len(ends) and ends[k + i] + 0.9 > lo for i in range(need)):
             k += 1
         ends += [-1e9] * (k + need - len(ends))
         ends[k:k + need] = [hi] * need
-        levels.update((net, k + guarded + i) for i, net in enumerate(nets))
+        levels.update((net, k + guarded + i * (1 + guarded)) for i, net in enumerate(nets))
     return levels, len(ends)
 
 
@@ -411,7 +411,7 @@ def block(name, rows, ports):
             counts[net] = counts.get(net, 0) + 1
         here = [net for net in counts if counts[net] > 1 or net in trunked]
         spans = {net: [px for px, _, n in placed if n == net] for net in here}
-        # pairs side by side with an empty level round them, clocks on top
+        # pairs with an empty level between and round them, clocks on top
         level = 0
         for clocks in (False, True):
             entries, done = [], set()
@@ -430,7 +430,11 @@ def block(name, rows, ports):
     ceiling = y - 1.2
     xs = [p[0] for p in pins]
     assert len(xs) == len(set(xs)), f"{name}: two risers share an x"
-    trunk_x = {net: width + k * SLOT for k, net in enumerate(trunked)}
+    trunk_x, slot = {}, 0
+    for net in trunked:
+        slot += PAIRS.get(net) in trunk_x
+        trunk_x[net] = width + slot * SLOT
+        slot += 1
 
     # risers, tracks and trunks
     for net in where:
@@ -460,7 +464,7 @@ def block(name, rows, ports):
             top.pin(px, ceiling, net)
     missing = [port for port in top.ports if port not in where]
     for k, port in enumerate(missing):
-        px = width + (len(trunked) + k) * SLOT
+        px = width + (slot + k) * SLOT
         rect(cell, M2, px - 0.16, ceiling - 1.0, px + 0.16, ceiling)
         top.pin(px, ceiling, port)
     return top
