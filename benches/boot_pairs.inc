@@ -16,6 +16,23 @@
 .save v(xdut.xcore.xcmfb.bn) v(xdut.xcore.xcmfb.xprp.gate) v(outp) v(xdut.xcore.xcmfb.xprn.gate)
 .save v(outn) v(xdut.xcore.xcmfb.xprs.gate) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xsho.gate)
 .save v(xdut.xcore.xsh1.gate) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
+
+* ---- names in the extracted view ----
+valias0 xdut.xcore.xcmfb_xs1ap_gate xdut.xcore.xcmfb.xs1ap.gate 0
+valias1 xdut.xcore.xcmfb_ap xdut.xcore.xcmfb.ap 0
+valias2 xdut.xcore.xcmfb_xs1bp_gate xdut.xcore.xcmfb.xs1bp.gate 0
+valias3 xdut.xcore.xcmfb_bp xdut.xcore.xcmfb.bp 0
+valias4 xdut.xcore.xcmfb_xs1an_gate xdut.xcore.xcmfb.xs1an.gate 0
+valias5 xdut.xcore.xcmfb_an xdut.xcore.xcmfb.an 0
+valias6 xdut.xcore.xcmfb_xs1bn_gate xdut.xcore.xcmfb.xs1bn.gate 0
+valias7 xdut.xcore.xcmfb_bn xdut.xcore.xcmfb.bn 0
+valias8 xdut.xcore.xcmfb_xprp_gate xdut.xcore.xcmfb.xprp.gate 0
+valias9 xdut.xcore.xcmfb_xprn_gate xdut.xcore.xcmfb.xprn.gate 0
+valias10 xdut.xcore.xcmfb_xprs_gate xdut.xcore.xcmfb.xprs.gate 0
+valias11 xdut.xcore.xcmfb_sense xdut.xcore.xcmfb.sense 0
+valias12 xdut.xcore.xsho_gate xdut.xcore.xsho.gate 0
+valias13 xdut.xcore.xsh1_gate xdut.xcore.xsh1.gate 0
+
 .control
 let boot_g0 = v(xdut.xsc.xsvp.gate)
 let boot_t0 = v(xdut.vcmi)
