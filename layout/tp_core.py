@@ -78,6 +78,7 @@ TRACK = 0.8        # met3 track pitch
 GAP = 2.0          # between items of a row, over the n-well spacing
 
 CLOCKS = {"p1", "p1b", "p2", "p2b", "pre", "preb", "on"}
+QUIET = {"sense"}
 PAIRS = {"sump": "sumn", "inp_g": "inn_g", "n1p": "n1n", "n2p": "n2n", "o1p": "o1n", "mp": "mn",
          "drvp": "drvn", "outp": "outn", "ap": "an", "bp": "bn"}
 PAIRS.update({n: p for p, n in PAIRS.items()})
@@ -420,7 +421,7 @@ def block(name, rows, ports):
                 done.update(nets)
                 xs = [x for n in nets for x in spans[n]]
                 hi = 1e9 if any(n in trunked for n in nets) else max(xs)
-                entries.append((nets, min(xs), hi, len(nets) > 1))
+                entries.append((nets, min(xs), hi, len(nets) > 1 or net in QUIET))
             levels, count = pack(entries)
             for net, k in levels.items():
                 track[r, net] = row_top + 1.8 + (level + k) * TRACK
@@ -432,9 +433,8 @@ def block(name, rows, ports):
     assert len(xs) == len(set(xs)), f"{name}: two risers share an x"
     trunk_x, slot = {}, 0
     for net in trunked:
-        slot += PAIRS.get(net) in trunk_x
         trunk_x[net] = width + slot * SLOT
-        slot += 1
+        slot += 2
 
     # risers, tracks and trunks
     for net in where:
