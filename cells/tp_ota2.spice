@@ -13,8 +13,8 @@ xln    outn  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=60 l=2 nf=40 ad=8.7 as=9
 * ---- Miller compensation ---------------------------------------------------
 xccp   o1p   mp  sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75                                                                    ; Cc 1.35 pF, sets the noise bandwidth
 xccn   o1n   mn  sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
-xrcp   mp    outp vssa sky130_fd_pr__res_high_po_1p41 l=0.5                                                                    ; Rc near 1/gm2; a larger Rc lifts the noise above the loop bandwidth
-xrcn   mn    outn vssa sky130_fd_pr__res_high_po_1p41 l=0.5
+xrcp   mp    outp vssa sky130_fd_pr__res_high_po_1p41 l=0.51                                                                   ; Rc near 1/gm2; a larger Rc lifts the noise above the loop bandwidth
+xrcn   mn    outn vssa sky130_fd_pr__res_high_po_1p41 l=0.51
 
 * ---- wire ------------------------------------------------------------------
 cw1    outp  vssa 5f
