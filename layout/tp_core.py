@@ -545,15 +545,17 @@ def tp_core():
     ota1 = tp_ota1()
     ota2 = tp_ota2()
     cmfb = tp_cmfb(bootsw)
-    # The first stage sits in the top row, so the summing nodes leave straight
-    # up and run beside no clock or output track.
+    # The first stage sits alone in the top row, so the summing nodes leave
+    # straight up and run beside no clock or output track. The output stages
+    # take a row of their own below it, which keeps the core near square.
     items = [[
         instance(cmfb, "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp"),
         instance(bootsw, "vdda vssa outp outn p1"),
     ], [
+        instance(ota2, "vdda vssa o1p o1n drvp drvn vbn2"),
+    ], [
         instance(bootsw, "vdda vssa o1p o1n p1"),
         instance(ota1, "vdda vssa sumn sump o1p o1n vbn vtcm vbcn vbcp vbp"),
-        instance(ota2, "vdda vssa o1p o1n drvp drvn vbn2"),
     ]]
     return block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
                  "vbcm vcm p1 p1b p2 p2b pre preb")
