@@ -57,3 +57,16 @@ there cannot reach -0.8 V in transient either (1.3). The cause at ss_hot is
 not established. The phase margins at these corners are therefore not
 measured yet.
 
+
+1.5 Compensation resistor refused by Magic DRC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Rc shortened to l = 0.5 um for noise, ``signoff run
+signoff/tp_core.toml --only drc,lvs`` failed Magic's rules at both Rc
+(xhrpoly resistor width < 0.35 um), while KLayout found nothing. Magic reads
+the res_high_po body as the poly-resistor marker less 0.08 um at each end,
+where the contact heads begin, and extracts l as that body plus 0.16 um. A
+0.5 um resistor therefore has a 0.34 um body in Magic, and no drawing of it
+passes both DRC and LVS. Rc was set to l = 0.51 um in tp_ota2, which moves
+its value by about 1 %. The same command then passed DRC in both tools and
+LVS with 474 devices and 21 ports matched.
