@@ -67,6 +67,6 @@ signoff/tp_core.toml --only drc,lvs`` failed Magic's rules at both Rc
 the res_high_po body as the poly-resistor marker less 0.08 um at each end,
 where the contact heads begin, and extracts l as that body plus 0.16 um. A
 0.5 um resistor therefore has a 0.34 um body in Magic, and no drawing of it
-passes both DRC and LVS. Rc was set to l = 0.51 um in tp_ota2, which moves
-its value by about 1 %. The same command then passed DRC in both tools and
+passes both DRC and LVS. Rc was set to l = 0.51 um in tp_ota2, which raises
+its value by less than 1 %. The same command then passed DRC in both tools and
 LVS with 474 devices and 21 ports matched.
