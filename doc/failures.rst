@@ -155,3 +155,16 @@ are then moved by whatever the bias does at release. The core needs a held
 state from power-down until the first phase 1, with neither the outputs nor
 the first-stage outputs at a rail that an open switch faces, and that change
 belongs with tp_core and its layout. It is not made yet.
+
+1.7 Compensation resistor refused by Magic DRC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With Rc shortened to l = 0.5 um for noise, ``signoff run
+signoff/tp_core.toml --only drc,lvs`` failed Magic's rules at both Rc
+(xhrpoly resistor width < 0.35 um), while KLayout found nothing. Magic reads
+the res_high_po body as the poly-resistor marker less 0.08 um at each end,
+where the contact heads begin, and extracts l as that body plus 0.16 um. A
+0.5 um resistor therefore has a 0.34 um body in Magic, and no drawing of it
+passes both DRC and LVS. Rc was set to l = 0.51 um in tp_ota2, which raises
+its value by less than 1 %. The same command then passed DRC in both tools and
+LVS with 474 devices and 21 ports matched.
