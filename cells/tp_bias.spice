@@ -28,7 +28,7 @@ xd2    w2    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.
 * ---- vbn2: output load gate ------------------------------------------------
 xm3    w3    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; 10 uA
 xm3c   vbn2  vbcp  w3    vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3    vbn2  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58                              ; output load density
+xd3    vbn2  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58                              ; output load density
 
 * ---- vbcn: NMOS cascode gate -----------------------------------------------
 * The bottom device sits in triode and sets the input-pair drain. Three of its
