@@ -5,8 +5,8 @@
 .subckt tp_ota1 vdda vssa inp_g inn_g o1p o1n vbn vtcm vbcn vbcp vbp
 
 * ---- input pair ------------------------------------------------------------
-xinp   n1p   inp_g tail  vssa sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=40 ad=13.92 as=14.616 pd=107.6 ps=112.98                  ; gm 4.6 mS at 280 uA (ss_hot); l = 0.35 for less 1/f noise than 0.25
-xinn   n1n   inn_g tail  vssa sky130_fd_pr__nfet_01v8 w=96 l=0.35 nf=40 ad=13.92 as=14.616 pd=107.6 ps=112.98
+xinp   n1p   inp_g tail  vssa sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=40 ad=13.92 as=14.616 pd=107.6 ps=112.98                  ; gm 5 mS at 280 uA (ss_hot), density and Vgs as the vcmi replica
+xinn   n1n   inn_g tail  vssa sky130_fd_pr__nfet_01v8 w=96 l=0.25 nf=40 ad=13.92 as=14.616 pd=107.6 ps=112.98
 
 * ---- tail ------------------------------------------------------------------
 xtf    tail  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=224 l=1 nf=28 ad=32.48 as=34.8 pd=232.12 ps=248.7                      ; fixed 560 uA, 28x the reference diode
