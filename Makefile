@@ -20,11 +20,8 @@ generated:
 	@mkdir -p build/generated
 	python3 benches/gen_mode_switch.py build/generated/mode_switch.sp
 	python3 benches/gen_boot_pairs.py build/generated/boot_pairs.inc
-	python3 benches/gen_loop.py build/generated
 	diff -u benches/mode_switch.sp build/generated/mode_switch.sp
 	diff -u benches/boot_pairs.inc build/generated/boot_pairs.inc
-	diff -u benches/loop_full.sp build/generated/loop_full.sp
-	diff -u benches/loop_low.sp build/generated/loop_low.sp
 
 include mk/seq.mk
 

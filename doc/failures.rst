@@ -57,3 +57,26 @@ there cannot reach -0.8 V in transient either (1.3). The cause at ss_hot is
 not established. The phase margins at these corners are therefore not
 measured yet.
 
+
+1.5 Held-point decks stopped at t = 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first version of the shared held circuit (benches/held.inc) gave no
+figure at tt. ``signoff sim signoff/towpath.toml loop_full --corner tt`` and
+the noise deck at ss_hot stopped in three ways, each read from the run's
+log and its saved nodes.
+
+- With every switch open at t = 0, the transient's operating point failed
+  (dynamic gmin, true gmin and source stepping), because the capacitor
+  plates between open switches are held by leakage alone. The operating point
+  is now taken with phase 2 closed, with gmin = 1e-14 and itl1 = 1000, and
+  the sources step to their t = 0 values.
+- The transient then stopped at t = 5.9e-18 s (timestep too small at node
+  h3a, between the 1 Gohm hold resistor and its 1 GH inductor), and the decks
+  went on to read a point near t = 0 with every switch open. The hold
+  inductors are now 1 nH in the transient, and meas/held.inc sets them to
+  1 GH before the held .op.
+- The held .op put the gates of closed bootstrapped switches 0.45 to 4.8 V
+  away from the transient, because the boost latch of tp_bootsw also has an
+  open state at DC. Each closed switch's gate now has its own hold to its
+  bottom plate.
