@@ -7,8 +7,8 @@
 * and drvn by Tian probes.
 
 .include held.inc
-* KLU halves the transient; this deck runs no .noise.
-.option klu
+* No KLU: with it this transient took over 7 minutes at tt, against 40 s
+* for the same circuit in the noise deck with the default solver.
 
 * ---- Decisions -------------------------------------------------------------------
 Vkup   kup     0  dc 1 pwl(0 1 {tp1+1.3n+tseg} 1 {tp1+1.5n+tseg} 0)

@@ -213,12 +213,12 @@ below, with the reason for each beside its device in the cell.
      - Main sizes
    * - tp_ota1
      - telescopic NMOS-input first stage, split tail
-     - input pair 48/0.25 um (gm about 3.2 mS), tail 280 uA fixed and
-       about 120 uA from the CMFB
+     - input pair 96/0.25 um (gm about 5 mS), tail 560 uA fixed and
+       about 240 uA from the CMFB
    * - tp_ota2
      - PMOS common-source output stages, NMOS loads, Miller Rc-Cc
-     - 160/0.25 um PMOS at about 415 uA a side, Cc 600 fF (MIM),
-       Rc 646 Ohm (res_high_po)
+     - 160/0.25 um PMOS at about 415 uA a side, NMOS loads 60/2 um,
+       Cc 1.35 pF (MIM), Rc about 390 Ohm (res_high_po)
    * - tp_cmfb
      - switched-capacitor common-mode loop on the tail
      - Cs 60 fF, Cr 15 fF, sense PMOS with a cascode that power-down cuts,
@@ -242,6 +242,66 @@ below, with the reason for each beside its device in the cell.
    * - tp_seq
      - wake-up and mode sequencer, sky130_fd_sc_hd
      - 8 registers, 26 cells
+
+5.1 Noise budget
+~~~~~~~~~~~~~~~~
+
+The table below gives each device group's integrated output noise in the held
+phase 2 at k = 0, from ``signoff sim signoff/towpath.toml noise --corner
+ss_hot`` (85 C), for the first cut (commit 4afe4d5) and for the present sizes.
+Groups add as squares. The switches are the main devices of the bootstrapped
+switches, and the CMFB group holds its sense devices and phase-2 gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - First cut, full
+     - Full mode
+     - Low-power mode
+   * - input pair
+     - 473 uV
+     - 338 uV
+     - 344 uV
+   * - PMOS loads
+     - 205 uV
+     - 145 uV
+     - 168 uV
+   * - cascodes
+     - 66 uV
+     - 51 uV
+     - 38 uV
+   * - output stages
+     - 274 uV
+     - 199 uV
+     - 209 uV
+   * - Rc
+     - 149 uV
+     - 129 uV
+     - 89 uV
+   * - CMFB
+     - 13 uV
+     - 11 uV
+     - 15 uV
+   * - switches
+     - 82 uV
+     - 70 uV
+     - 45 uV
+   * - tail and the rest
+     - 3 uV
+     - 2 uV
+     - 2 uV
+   * - total (noise_full, noise_low)
+     - 612 uV
+     - 447 uV
+     - 450 uV
+
+The input pair's noise is about 40 % flicker and 60 % thermal at ss_hot. In a
+Miller stage the output noise does not fall as 1/Cc when gm1 rises with Cc,
+because Rc lifts the first stage's gain above the loop bandwidth to about
+gm1 Rc. Rc was therefore shortened to about 1/gm2 when Cc went to 1.35 pF and
+the first-stage current was doubled, and the output loads were lengthened to
+halve their gm.
 
 6. Verification
 ---------------
