@@ -11,8 +11,8 @@ xlp    outp  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=60 l=2 nf=40 ad=8.7 as=9
 xln    outn  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=60 l=2 nf=40 ad=8.7 as=9.135 pd=71.6 ps=75.18
 
 * ---- Miller compensation ---------------------------------------------------
-xccp   o1p   mp  sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75                                                                    ; Cc 1.35 pF, sets the noise bandwidth
-xccn   o1n   mn  sky130_fd_pr__cap_mim_m3_1 w=25.75 l=25.75
+xccp   o1p   mp  sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2                                                                      ; Cc 1.5 pF, sets the noise bandwidth
+xccn   o1n   mn  sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xrcp   mp    outp vssa sky130_fd_pr__res_high_po_1p41 l=0.5                                                                    ; Rc near 1/gm2; a larger Rc lifts the noise above the loop bandwidth
 xrcn   mn    outn vssa sky130_fd_pr__res_high_po_1p41 l=0.5
 
