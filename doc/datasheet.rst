@@ -218,7 +218,7 @@ below, with the reason for each beside its device in the cell.
    * - tp_ota2
      - PMOS common-source output stages, NMOS loads, Miller Rc-Cc
      - 160/0.25 um PMOS at about 415 uA a side, NMOS loads 60/2 um,
-       Cc 1.35 pF (MIM), Rc about 390 Ohm (res_high_po)
+       Cc 1.5 pF (MIM), Rc about 390 Ohm (res_high_po)
    * - tp_cmfb
      - switched-capacitor common-mode loop on the tail
      - Cs 60 fF, Cr 15 fF, sense PMOS with a cascode that power-down cuts,
@@ -248,58 +248,64 @@ below, with the reason for each beside its device in the cell.
 
 The table below gives each device group's integrated output noise in the held
 phase 2 at k = 0, from ``signoff sim signoff/towpath.toml noise --corner
-ss_hot`` (85 C), for the first cut (commit 4afe4d5) and for the present sizes.
-Groups add as squares. The switches are the main devices of the bootstrapped
-switches, and the CMFB group holds its sense devices and phase-2 gates.
+ss_hot`` (85 C), for the first cut (commit 4afe4d5) and for the present
+sizes. Groups add as squares. The switches are the main devices of the
+bootstrapped switches, and the CMFB group holds its sense devices and phase-2
+gates.
 
 .. list-table::
    :header-rows: 1
 
    * - Group
      - First cut, full
-     - Full mode
-     - Low-power mode
+     - First cut, low power
+     - Present, full
    * - input pair
      - 473 uV
-     - 338 uV
-     - 344 uV
+     - 453 uV
+     - 327 uV
    * - PMOS loads
      - 205 uV
-     - 145 uV
-     - 168 uV
+     - 219 uV
+     - 138 uV
    * - cascodes
      - 66 uV
-     - 51 uV
-     - 38 uV
+     - 34 uV
+     - 50 uV
    * - output stages
      - 274 uV
-     - 199 uV
-     - 209 uV
+     - 244 uV
+     - 198 uV
    * - Rc
      - 149 uV
+     - 100 uV
      - 129 uV
-     - 89 uV
    * - CMFB
      - 13 uV
+     - 17 uV
      - 11 uV
-     - 15 uV
    * - switches
      - 82 uV
-     - 70 uV
-     - 45 uV
+     - 48 uV
+     - 67 uV
    * - tail and the rest
      - 3 uV
      - 2 uV
      - 2 uV
-   * - total (noise_full, noise_low)
+   * - total
      - 612 uV
-     - 447 uV
-     - 450 uV
+     - 571 uV
+     - 435 uV
+
+With the present sizes the low-power mode has no figure at ss_hot yet,
+because its held point is refused there (doc/failures.rst 1.8). The worst
+measured corner is ff_hot, at 490 uV in full mode and 495 uV in low-power
+mode, with the input pair at 377 and 379 uV.
 
 The input pair's noise is about 40 % flicker and 60 % thermal at ss_hot. In a
 Miller stage the output noise does not fall as 1/Cc when gm1 rises with Cc,
 because Rc lifts the first stage's gain above the loop bandwidth to about
-gm1 Rc. Rc was therefore shortened to about 1/gm2 when Cc went to 1.35 pF and
+gm1 Rc. Rc was therefore shortened to about 1/gm2 when Cc went to 1.5 pF and
 the first-stage current was doubled, and the output loads were lengthened to
 halve their gm.
 
