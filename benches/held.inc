@@ -260,6 +260,11 @@ Bop    0       outp   i = v(aid)*10m*max(0, 0.35 - v(outp))
 Bon    0       outn   i = v(aid)*10m*max(0, 0.35 - v(outn))
 B1p    xcore.o1p 0    i = v(aid)*10m*max(0, v(xcore.o1p) - {vdd} + 0.35)
 B1n    xcore.o1n 0    i = v(aid)*10m*max(0, v(xcore.o1n) - {vdd} + 0.35)
+* With the holds closed the stage also has a DC state with the input pair off
+* (tail node near 15 mV, outputs low). These two lift the summing nodes only
+* while the tail node is below 0.1 V, which no working point reaches.
+Btp    0       sump   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
+Btn    0       sumn   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
 .option gmin=1e-14 itl1=1000
 .nodeset v(outp)=0.9 v(outn)=0.9 v(drvp)=0.9 v(drvn)=0.9 v(sump)=1 v(sumn)=1
 + v(xcore.o1p)=0.8 v(xcore.o1n)=0.8 v(xcore.xota2.mp)=0.9 v(xcore.xota2.mn)=0.9
