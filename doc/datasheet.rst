@@ -297,10 +297,9 @@ gates.
      - 571 uV
      - 435 uV
 
-With the present sizes the low-power mode has no figure at ss_hot yet,
-because its held point is refused there (doc/failures.rst 1.8). The worst
-measured corner is ff_hot, at 490 uV in full mode and 495 uV in low-power
-mode, with the input pair at 377 and 379 uV.
+With the present sizes the low-power mode gives 437 uV at ss_hot. The worst
+corner is ff_hot, at 490 uV in full mode and 495 uV in low-power mode, with
+the input pair at 377 and 379 uV.
 
 The input pair's noise is about 40 % flicker and 60 % thermal at ss_hot. In a
 Miller stage the output noise does not fall as 1/Cc when gm1 rises with Cc,

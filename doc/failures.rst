@@ -73,6 +73,9 @@ iteration. The inductor (1 GH from the .op on) keeps the hold out of .ac and
 and ``signoff sim signoff/towpath.toml loop_full --corner tt`` now prints
 every loop row in 1.5 minutes, with the held point within 0.19 mV of the
 transient (84.1 dB, 0.040 %, 89.8 deg and 67.3 deg with the sizes of 1.6).
+At ss_hot (2.5 minutes) it gives 72.8 dB, 0.144 %, 89.3 deg and 68.6 deg,
+and at ff_hot (1.3 minutes) 81.3 dB, 0.057 %, 87.0 deg and 66.0 deg. The
+other corners and the low-power deck are not yet measured (1.8).
 
 1.5 Held-point decks stopped at t = 0
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -149,5 +152,11 @@ passed (0.04 mV). loop_low at tt showed the same in one of three points
 (k = 0, tail node at 11 mV, so the .op found the state with the input pair
 cut off), and every low-power .op there needed true gmin stepping, about a
 minute each. A default gmin (1e-12) for the held .op gave the same 0.36 V.
-The cause is not established, and the low-power loop rows and noise_low at
-ss_cold and ss_hot have no figure yet.
+
+Two one-sided pulls now lift the summing nodes while the tail node is below
+0.1 V, which no working point reaches (0.19 to 0.34 V at k = +1 over the
+corners measured). With them the same noise deck at ss_hot gives every held
+point within 0.91 mV and 435 and 437 uV. loop_full at ff_cold still refused
+its k = +1 point (0.12 V away, tail node at 61 mV), so the pulls are a partial
+fix, and the held .op of the low-power loop deck and of loop_full at ff_cold
+stays open.
