@@ -158,5 +158,6 @@ Two one-sided pulls now lift the summing nodes while the tail node is below
 corners measured). With them the same noise deck at ss_hot gives every held
 point within 0.91 mV and 435 and 437 uV. loop_full at ff_cold still refused
 its k = +1 point (0.12 V away, tail node at 61 mV), so the pulls are a partial
-fix, and the held .op of the low-power loop deck and of loop_full at ff_cold
-stays open.
+fix. loop_low at tt now gives every point (84.3 dB, 0.038 %, 76.5 deg and
+56.7 deg), in 6.7 minutes because each of its twelve .op needs true gmin
+stepping. loop_full at ff_cold and the other low-power corners stay open.
