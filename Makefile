@@ -2,6 +2,7 @@
 # Makefile  Towpath-MDAC build, main bench and tests
 # ==============================================================================
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all main build generated cases test signoff crossings clean
@@ -13,7 +14,7 @@ main: build
 	$(SIGNOFF) sim signoff/towpath.toml residue_full --corner tt --samples 0
 
 # ---- Build from source ---------------------------------------------------------------
-build: build/tp_seq.spice
+build: build/tp_seq.spice layout
 
 # Generated decks are committed; this checks that they match their generators.
 generated:

@@ -12,7 +12,8 @@ The plan of the stage was read against its specification before any circuit
 was drawn, by working concrete cases through it by hand: headroom, range,
 stability and start-up at the worst corner, the sequencer's orders of events,
 and the CPU time of the longest run. A second reading of the plan added three
-cases (R1 to R3). Each finding that held is listed below with its failing
+cases (R1 to R3). A review of the first cut, measured by its benches, added
+R4 to R11. Each finding that held is listed below with its failing
 case, its severity, its fix and the bench or row that covers it. No limit of
 the specification was eased by any fix.
 
@@ -145,3 +146,64 @@ the specification was eased by any fix.
        ahead of the fall of phase 2, until clk falls again.
      - residue_full, residue_low (decisions at their latest valid time),
        clk_decision_setup row
+   * - R4
+     - At ss_cold, ready rose 175 ns after pd fell with vcmi at 0.64 V of its
+       0.94 V, the tail node near 0 V and vbcp and vbcm still settling, so
+       both outputs fell to 0 V when the CMFB precharge ended.
+     - high
+     - The bias branches run at four times their current and vcmi has a
+       0.5 pF reservoir, so vcmi and every bias line settle inside the wake
+       count. Two wake benches start from the power-down operating point and
+       release pd with clk high and with clk low.
+     - wake_short_high, wake_short_low at every corner, settle_full at ss_cold
+   * - R5
+     - The held phase 2 was held through 1 GOhm paths, so 1 nA of leakage
+       moved a node by 1 V and the deck refused the operating point at six of
+       ten mode and corner places.
+     - high
+     - Each charge-held capacitor is held by a source in series with 1 GH,
+       which is a short at DC and open from 1 kHz, with no iteration. The loop
+       and noise decks share the held circuit.
+     - loop_full, loop_low, noise at every corner
+   * - R6
+     - Noise was 619 to 685 uV in full mode and 573 to 647 uV in low mode
+       against 500 uV.
+     - high
+     - The noise bench prints each device group's share at ss_hot, and the
+       design was changed where that budget pointed (datasheet, blocks
+       section).
+     - noise (noise_full, noise_low)
+   * - R7
+     - A boosted gate rose 17 mV over vdd as a switch first closed on 0 V
+       terminals after power-down (boot_stress 1.009 at ff_hot).
+     - medium
+     - See doc/failures.rst, R7 entry.
+     - residue_full at ff_hot (boot_stress)
+   * - R8
+     - The plan put the first-stage outputs near 0.8 V at ss_cold, but the
+       output PMOS needs about 1.15 V of gate drive there.
+     - medium
+     - The telescopic stack's headroom at ss_cold is recomputed with the held
+       phase-2 operating point (datasheet, blocks section).
+     - settle_full, residue_all at ss_cold
+   * - R9
+     - The supply, reference, clock and load section was written six times, and
+       pd averaged its current with its own measurement.
+     - low
+     - One include each (supplies, clock, stage and load); pd reads its current
+       through the power measurement.
+     - every transient bench
+   * - R10
+     - The tests took 62.7 minutes on 8 cores, 427 CPU-minutes, for the
+       schematic alone.
+     - medium
+     - The held point without iteration, settle_low at 0.25 ns steps, and the
+       corner crossings as a make target outside CI.
+     - the CI run time in the README
+   * - R11
+     - The phase generator's operating point converged only by the transient
+       fallback, so a node could start unsettled.
+     - low
+     - clkgen_unit seeds its operating point with the all-phases-off state it
+       starts in.
+     - clkgen_unit
