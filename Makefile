@@ -30,12 +30,16 @@ include mk/seq.mk
 # LVS compares against the schematics without their estimated wire loads (cw lines).
 CORE_CELLS := cells/tp_core.spice cells/tp_ota1.spice cells/tp_ota2.spice cells/tp_cmfb.spice cells/tp_bootsw.spice
 
-.PHONY: layout
+.PHONY: layout layout-png
 layout: build/layout/tp_core.gds build/layout/tp_core.lvs.spice
 
 build/layout/tp_core.gds: layout/tp_core.py $(CORE_CELLS)
 	@mkdir -p build/layout
 	$(PYTHON_EXE) layout/tp_core.py $@
+
+# The committed layout picture is generated from the drawing.
+layout-png: build/layout/tp_core.gds
+	$(PYTHON_EXE) doc/tp_core_layout.py $< doc/tp_core_layout.png
 
 build/layout/tp_core.lvs.spice: $(CORE_CELLS)
 	@mkdir -p build/layout

@@ -228,7 +228,9 @@ below, with the reason for each beside its device in the cell.
      - output and first-stage shorts are bootstrapped
    * - tp_bias
      - ratioed cascode bias from iref, mode /4, power-down clamps
-     - 10 uA branches, vcmi from an input replica over a tail replica
+     - 40 uA vbp, vbcp and vbcm branches and an 80 uA vcmi source, so every
+       line settles inside the wake count; vcmi from an input replica over a
+       tail replica
    * - tp_bootsw
      - bootstrapped NMOS switch, closed in two steps
      - 6/0.15 um switch, 200 fF bootstrap capacitor, boost after about 1 ns
@@ -307,6 +309,59 @@ because Rc lifts the first stage's gain above the loop bandwidth to about
 gm1 Rc. Rc was therefore shortened to about 1/gm2 when Cc went to 1.5 pF and
 the first-stage current was doubled, and the output loads were lengthened to
 halve their gm.
+
+5.2 Headroom of the first stage at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_cold (1.7 V, -40 C) the output PMOS needs about 1.15 V of gate drive,
+so the first-stage outputs sit near 0.55 V rather than the 0.8 V of the first
+plan, and the telescopic stack below them must fit in that. The table below
+gives the operating point of the first stage in the held phase 2, with the
+summing nodes at vcmi and the outputs at zero differential, from the core_ol
+deck at ss_cold on the schematic of commit 71f166d
+(``signoff sim benches/crossings.toml core_ol --corner ss_cold --schematic``,
+rerun by hand with the devices' operating points printed). The margin is
+Vds less Vdsat as the model reports them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Node voltages
+     - Vds
+     - Vdsat
+     - Margin
+   * - tail (xtf)
+     - tail 0.121 V
+     - 0.121 V
+     - 0.104 V
+     - 17 mV
+   * - input pair (xinp)
+     - drain 0.309 V, gate 0.941 V
+     - 0.187 V
+     - 0.072 V
+     - 115 mV
+   * - NMOS cascode (xcnp)
+     - gate 1.226 V, drain 0.558 V
+     - 0.248 V
+     - 0.095 V
+     - 153 mV
+   * - PMOS cascode (xcpp)
+     - gate 0.124 V
+     - 0.861 V
+     - 0.185 V
+     - 676 mV
+   * - PMOS load (xlp)
+     - gate 0.413 V, drain 1.421 V
+     - 0.278 V
+     - 0.197 V
+     - 80 mV
+
+The first-stage output therefore sits at 0.558 V, and the stack below it
+holds the tail, pair and cascode in saturation with 17 mV of margin left at
+the tail. The tail is the device that leaves saturation first as the summing
+nodes fall. The same run gives 89.2 dB of open-loop gain and a unity-gain
+frequency of 1051 MHz with the phase-2 load.
 
 6. Verification
 ---------------

@@ -177,8 +177,12 @@ the specification was eased by any fix.
      - A boosted gate rose 17 mV over vdd as a switch first closed on 0 V
        terminals after power-down (boot_stress 1.009 at ff_hot).
      - medium
-     - See doc/failures.rst, R7 entry.
-     - residue_full at ff_hot (boot_stress)
+     - The vbcm clamp was taken out of power-down, and each bootstrapped
+       switch couples its rising enable onto its gate (1.0091 to 1.0031 on
+       the schematic). The rest comes from the outputs resting at vdda in
+       power-down and is open (Towpath-MDAC design failures, sections 1.5 and
+       1.6).
+     - residue_full at ff_hot (boot_stress), pending
    * - R8
      - The plan put the first-stage outputs near 0.8 V at ss_cold, but the
        output PMOS needs about 1.15 V of gate drive there.

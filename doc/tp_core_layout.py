@@ -1,5 +1,5 @@
 # ==============================================================================
-# tp_core_layout.py  PNG of the drawn amplifier core
+# tp_core_layout.py  PNG of the drawn core, run by make layout-png
 # ==============================================================================
 import sys
 

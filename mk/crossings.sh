@@ -14,6 +14,9 @@ doc=doc/crossings.rst
 rm -rf "$out"
 mkdir -p "$out"
 
+# ---- Extracted core ----------------------------------------------------------------
+signoff extract "$config" tp_core || { echo "crossings: extraction of tp_core failed"; exit 1; }
+
 # ---- Runs ------------------------------------------------------------------------
 for corner in $corners; do
   signoff sim "$config" $benches --corner "$corner" --samples 0 -j 2 --out "$out/$corner" \
@@ -34,8 +37,10 @@ dirty=$(git status --porcelain -- cells benches rtl | head -n 1)
   echo "-------"
   echo
   echo "Each block's shortest bench was run once at the crossings of the"
-  echo "specification's ranges that lie outside the five sign-off corners, on the"
-  echo "schematic of commit $commit${dirty:+ with uncommitted changes}, by \`make crossings\`."
+  echo "specification's ranges that lie outside the five sign-off corners, on"
+  echo "commit $commit${dirty:+ with uncommitted changes}, by \`make crossings\`. Every deck that"
+  echo "holds tp_core simulated its extracted netlist (capacitance only), the other"
+  echo "blocks their schematics."
   echo "The crossings are defined in benches/crossings.toml. core_ol covers tp_ota1,"
   echo "tp_ota2, tp_cmfb and tp_bias, bootsw_unit tp_bootsw, clkgen_unit tp_clkgen,"
   echo "pd the power-down of every block, and settle_full the whole stage with tp_sc"
