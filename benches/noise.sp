@@ -150,7 +150,17 @@ foreach lm 0 1
       let vn = onoise_total
       set onoise_{$mode} = "$&vn"
       set noise_mode = $mode
+* The extracted core keeps none of the schematic's device names, so the group
+* readout runs on the schematic only. signoff writes xcore.xota1.tail below as
+* xcore.xota1_tail when it runs the extracted core, and that tells the views
+* apart without asking for a vector that may be missing (an error).
+      set nz_tail = xcore.xota1.tail
+      strcmp nz_view $nz_tail xcore.xota1_tail
+      if $nz_view <> 0
 .include meas/noise_groups.inc
+      else
+        echo "note: $mode: no device groups on the extracted core"
+      end
     end
   end
   destroy all
