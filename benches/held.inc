@@ -248,8 +248,9 @@ Vh51  h51b   xcore.xcmfb.xs1bn.bot   0
 * ---- Bench aids -----------------------------------------------------------------------
 * The summing nodes start at vcmi, so the transient need not charge them from
 * 0 V through the bias. One-sided pulls keep the transient's first operating
-* point off the state with the input pair cut off. None carries current near a
-* held point, so all are open in .ac and .noise.
+* point off the state with the input pair cut off. At ss_cold a held point can
+* lie where the output pulls act, so the loop decks turn all of them off before
+* each held .op (benches/held_guide.inc).
 Vinit  init    0      dc 0 pwl(0 1 4n 1 4.2n 0)
 Bip    sump    vcmi   i = (v(sump) - v(vcmi))*v(init)*1m
 Bin    sumn    vcmi   i = (v(sumn) - v(vcmi))*v(init)*1m
@@ -265,6 +266,30 @@ B1n    xcore.o1n 0    i = v(aid)*10m*max(0, v(xcore.o1n) - {vdd} + 0.35)
 * while the tail node is below 0.1 V, which no working point reaches.
 Btp    0       sump   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
 Btn    0       sumn   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
+
+* ---- Guides for the held .op ----------------------------------------------------------
+* Off in the transient. Before each held .op the deck sets every target to the
+* transient's value and turns the guides on (benches/held_guide.inc). A guide
+* pulls only while its node is more than 50 mV from its target, so it carries
+* no current at a held point that matches the transient, and the .op cannot
+* settle in a state far from it.
+Vguide guide   0      0
+Vg1    g1      0      0
+Vg2    g2      0      0
+Vg3    g3      0      0
+Vg4    g4      0      0
+Vg5    g5      0      0
+Vg6    g6      0      0
+Vg7    g7      0      0
+Vg8    g8      0      0
+Bg1    0  sump              i = v(guide)*10m*(max(0, v(g1) - 0.05 - v(sump)) - max(0, v(sump) - v(g1) - 0.05))
+Bg2    0  sumn              i = v(guide)*10m*(max(0, v(g2) - 0.05 - v(sumn)) - max(0, v(sumn) - v(g2) - 0.05))
+Bg3    0  outp              i = v(guide)*10m*(max(0, v(g3) - 0.05 - v(outp)) - max(0, v(outp) - v(g3) - 0.05))
+Bg4    0  outn              i = v(guide)*10m*(max(0, v(g4) - 0.05 - v(outn)) - max(0, v(outn) - v(g4) - 0.05))
+Bg5    0  xcore.o1p         i = v(guide)*10m*(max(0, v(g5) - 0.05 - v(xcore.o1p)) - max(0, v(xcore.o1p) - v(g5) - 0.05))
+Bg6    0  xcore.o1n         i = v(guide)*10m*(max(0, v(g6) - 0.05 - v(xcore.o1n)) - max(0, v(xcore.o1n) - v(g6) - 0.05))
+Bg7    0  xcore.xota1.tail  i = v(guide)*10m*(max(0, v(g7) - 0.05 - v(xcore.xota1.tail)) - max(0, v(xcore.xota1.tail) - v(g7) - 0.05))
+Bg8    0  xcore.vtcm        i = v(guide)*10m*(max(0, v(g8) - 0.05 - v(xcore.vtcm)) - max(0, v(xcore.vtcm) - v(g8) - 0.05))
 .option gmin=1e-14 itl1=1000
 .nodeset v(outp)=0.9 v(outn)=0.9 v(drvp)=0.9 v(drvn)=0.9 v(sump)=1 v(sumn)=1
 + v(xcore.o1p)=0.8 v(xcore.o1n)=0.8 v(xcore.xota2.mp)=0.9 v(xcore.xota2.mn)=0.9
@@ -324,8 +349,9 @@ set held_p1_srcs  = ( vcmi vcmi inp inp inp inp inn inn inn inn outp xcore.o1p
 set held_p1_watch = ( outp sump sumn )
 set held_p1_refs  = ( outn vcmi vcmi )
 
+set held_guide = ( sump sumn outp outn xcore.o1p xcore.o1n xcore.xota1.tail xcore.vtcm )
 set held_saves = ( v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vcmi) v(vbcm) v(inp) v(inn)
-+ v(vssa) v(xcore.o1p) v(xcore.xcmfb.sense) v(xcore.xota1.tail) )
++ v(vssa) v(xcore.o1p) v(xcore.o1n) v(xcore.vtcm) v(xcore.xcmfb.sense) v(xcore.xota1.tail) )
 foreach held_node $held_top $held_bot $held_p2_gates_k0 $held_p1_gates
   set held_saves = ( $held_saves v($held_node) )
 end

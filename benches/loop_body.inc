@@ -64,6 +64,7 @@ foreach k 1 0 -1
       alter vkdn dc = 1
     end
   end
+.include held_guide.inc
 .include meas/held.inc
   if $held_ok < 0.5
     set failed = 1

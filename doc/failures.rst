@@ -272,3 +272,28 @@ its k = +1 point (0.12 V away, tail node at 61 mV), so the pulls are a partial
 fix. loop_low at tt now gives every point (84.3 dB, 0.038 %, 76.5 deg and
 56.7 deg), in 6.7 minutes because each of its twelve .op needs true gmin
 stepping. loop_full at ff_cold and the other low-power corners stay open.
+
+On the extracted core (commit a9c14e0, before the guides below), ``signoff
+sim signoff/towpath.toml loop_full --corner ff_cold`` gave every point and
+85.7 dB, 0.036 %, 85.4 deg and 62.1 deg, but took 14.3 minutes, because each
+held .op needed true gmin stepping.
+
+Before each held .op the loop decks now set eight guides to the transient's
+values (benches/held_guide.inc) on sump, sumn, outp, outn, o1p, o1n, the tail
+node and vtcm. A guide pulls only while its node is more than 50 mV from the
+transient, so it carries no current at a point that matches it. With them,
+loop_low at ss_cold gave every point within 0.21 mV and 83.3 dB, 0.043 %,
+74.7 deg and 60.3 deg, in 7.6 minutes. loop_full at ss_cold and loop_low at
+ss_hot still refused their k = +1 points (0.103 and 0.200 V away).
+
+The ss_cold deck was rerun by hand, with the transient written out and the
+guides turned off. At the end of the k = +1 segment the transient had outp at
+0.120 V and outn at 0.919 V (tail node 0.132 V). The held .op put outp at
+0.320 V, o1p at 1.36 V and the summing nodes 65 mV apart, with the first stage
+driven to its limit. The start-up pull on outp acts below 0.35 V and is on in
+every .op, so it fed 2.3 mA into outp at the held point. The decks now turn the
+start-up pulls off before each held .op. loop_full at ss_cold then gave its
+k = +1 point within 0.20 mV and its k = 0 point within 0.56 mV. loop_low at
+ss_hot with the pulls off found no .op at k = +1 (gmin and source stepping
+failed and the transient .op was still running after 7 minutes), so it was
+stopped and stays open.
