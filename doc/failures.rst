@@ -297,3 +297,10 @@ k = +1 point within 0.20 mV and its k = 0 point within 0.56 mV. loop_low at
 ss_hot with the pulls off found no .op at k = +1 (gmin and source stepping
 failed and the transient .op was still running after 7 minutes), so it was
 stopped and stays open.
+
+With both changes, loop_full at ss_cold gave every point within 0.83 mV and
+68.9 dB, 0.229 %, 88.3 deg and 65.9 deg. Its worst loop gain is at k = +1
+(52.8 dB against 70.1 dB at the others), where outp sits at 0.12 V. The run
+took 13.4 minutes, because every .ac solves the held point again with true
+gmin stepping (fifteen .op in all), so the time limit of about 8 minutes is
+not met at ss_cold or ff_cold.
