@@ -299,8 +299,9 @@ failed and the transient .op was still running after 7 minutes), so it was
 stopped and stays open.
 
 With both changes, loop_full at ss_cold gave every point within 0.83 mV and
-68.9 dB, 0.229 %, 88.3 deg and 65.9 deg. Its worst loop gain is at k = +1
-(52.8 dB against 70.1 dB at the others), where outp sits at 0.12 V. The run
+68.9 dB, 0.229 %, 88.3 deg and 65.9 deg. The loop gain is 53.6 and 52.8 dB
+at k = +1 and -1 against 70.1 dB at k = 0, because the low output sits near
+0.12 V at full swing (outp at k = +1 in the hand run). The run
 took 13.4 minutes, because every .ac solves the held point again with true
 gmin stepping (fifteen .op in all), so the time limit of about 8 minutes is
 not met at ss_cold or ff_cold.
