@@ -305,3 +305,9 @@ at k = +1 and -1 against 70.1 dB at k = 0, because the low output sits near
 took 13.4 minutes, because every .ac solves the held point again with true
 gmin stepping (fifteen .op in all), so the time limit of about 8 minutes is
 not met at ss_cold or ff_cold.
+
+loop_low at ff_hot and ff_cold with both changes held every point reached
+within 0.34 mV (ff_hot k = +1 and 0, ff_cold k = +1). At ff_hot the k = +1
+point gave 83.4 dB, 71.1 deg and 58.0 deg. Both runs were stopped after 14
+and 8 minutes, before their last points, so neither printed its rows, and
+loop_low at ss_cold has not been rerun with the pulls off.
