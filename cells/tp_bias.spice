@@ -26,9 +26,9 @@ xd2c   vbp   vbcp  w2    vdda sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=4 ad=1.16 as
 xd2    w2    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14                       ; load density
 
 * ---- vbn2: output load gate ------------------------------------------------
-xm3    w3    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38                              ; 10 uA
-xm3c   vbn2  vbcp  w3    vdda sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xd3    vbn2  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58                              ; output load density
+xm3    w3    vbp   vdda  vdda sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 ad=1.044 as=1.044 pd=7.78 ps=7.78                              ; 15 uA, wakes the larger output loads in time
+xm3c   vbn2  vbcp  w3    vdda sky130_fd_pr__pfet_01v8 w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xd3    vbn2  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=2.25 l=2 ad=0.6525 as=0.6525 pd=5.08 ps=5.08                           ; output load density
 
 * ---- vbcn: NMOS cascode gate -----------------------------------------------
 * The bottom device sits in triode and sets the input-pair drain. Three of its
