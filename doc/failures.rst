@@ -272,3 +272,36 @@ its k = +1 point (0.12 V away, tail node at 61 mV), so the pulls are a partial
 fix. loop_low at tt now gives every point (84.3 dB, 0.038 %, 76.5 deg and
 56.7 deg), in 6.7 minutes because each of its twelve .op needs true gmin
 stepping. loop_full at ff_cold and the other low-power corners stay open.
+
+1.12 Full-mode settling of 24.75 ns at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the noise sizes of 1.9 drawn and extracted, ``signoff sim
+signoff/towpath.toml settle_full --corner ss_cold`` gave 24.75 ns against
+20 ns (18.52 ns at tt). The deck was rerun by hand with the first-stage
+outputs, the tail node, the summing nodes and the CMFB nodes saved. After the
+step at 375.1 ns the output falling towards 0.55 V (outn) is the slow side.
+o1n rises by 0.67 V in 6 ns and turns its output PMOS off, so outn is pulled
+down by its 400 uA load alone, while the first-stage load current of the
+off side (about 220 to 260 uA, from Cc and the o1n slope) flows through Cc
+into outn against it. outn falls at 37 to 55 mV/ns while outp rises at 100
+to 200 mV/ns, so the output common mode climbs to 1.22 V and the loop slews
+for about 10 ns. At the end of the slew the output overshoots by 306 mV and
+the common mode drops to 0.70 V. The summing nodes follow it through Cf, the
+tail node falls from 0.12 to 0.08 V, and with the tail devices in triode the
+last 270 mV settle with a time constant near 2.4 ns.
+
+Three attempts followed, each figure from the extracted core.
+
+1. Output PMOS widened to 240 um and output loads to 90/2 (600 uA, the
+   whole second stage scaled by 1.5): noise at ff_hot 514.6 and 476.5 uV
+   (full mode missed), and settle_full at ss_cold refused the step with both
+   outputs at 0 V. The hand rerun showed vbn2 still at 0.74 V of its 0.90 V
+   when the first conversion began (0.86 V before), because its 10 uA diode
+   now drives 1.5 times the gate area. The outputs fell to 0 V, the summing
+   nodes followed to 0.67 and 0.80 V, and the tail node stayed at 16 mV with
+   the input pair off.
+2. The sizes of attempt 1, the vbn2 branch of tp_bias at 15 uA (the ratio to
+   the output loads kept at 40) and Cc 1.7 pF: settle_full at ss_cold
+   20.17 ns, noise at ff_hot 496.6 and 463.4 uV. DRC and LVS pass
+   (``signoff run signoff/tp_core.toml --only drc,lvs``).
