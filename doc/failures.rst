@@ -300,8 +300,14 @@ Three attempts followed, each figure from the extracted core.
    when the first conversion began (0.86 V before), because its 10 uA diode
    now drives 1.5 times the gate area. The outputs fell to 0 V, the summing
    nodes followed to 0.67 and 0.80 V, and the tail node stayed at 16 mV with
-   the input pair off.
+   the input pair off. The same sizes with Cc 1.7 pF failed in the same way.
 2. The sizes of attempt 1, the vbn2 branch of tp_bias at 15 uA (the ratio to
    the output loads kept at 40) and Cc 1.7 pF: settle_full at ss_cold
-   20.17 ns, noise at ff_hot 496.6 and 463.4 uV. DRC and LVS pass
-   (``signoff run signoff/tp_core.toml --only drc,lvs``).
+   20.17 ns, noise at ff_hot 496.6 and 463.4 uV, settle_full at tt
+   17.55 ns, settle_low at ss_cold 61.35 ns, and power_full at tt 3.998 mW
+   (``residue_full --corner tt --samples 0``). DRC and LVS pass
+   (``signoff run signoff/tp_core.toml --only drc,lvs``). The hand rerun
+   shows the slew over by 7 ns, with the output common mode at most 1.07 V
+   and no overshoot. The last 100 mV then decay with a time constant near
+   2.6 ns, which is the closed loop's own (gm1 over Cc, times the feedback
+   factor of about 0.13), so the 1 mV point is reached 12 ns later.
