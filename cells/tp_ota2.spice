@@ -7,7 +7,7 @@
 * ---- output stages ---------------------------------------------------------
 xdp    outp  o1p   vdda  vdda sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54                      ; 600 uA at 2.5 uA/um, keeps o1p up at ss_cold
 xdn    outn  o1n   vdda  vdda sky130_fd_pr__pfet_01v8 w=240 l=0.25 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
-xlp    outp  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=90 l=2 nf=60 ad=13.05 as=13.485 pd=107.4 ps=110.98                    ; 600 uA, above the 400 uA the first stage pushes through Cc in slew; l = 2 halves its gm and its noise
+xlp    outp  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=90 l=2 nf=60 ad=13.05 as=13.485 pd=107.4 ps=110.98                    ; 600 uA, outruns the first-stage current that Cc carries in slew; l = 2 halves its gm and its noise
 xln    outn  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=90 l=2 nf=60 ad=13.05 as=13.485 pd=107.4 ps=110.98
 
 * ---- Miller compensation ---------------------------------------------------

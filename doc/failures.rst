@@ -311,3 +311,12 @@ Three attempts followed, each figure from the extracted core.
    and no overshoot. The last 100 mV then decay with a time constant near
    2.6 ns, which is the closed loop's own (gm1 over Cc, times the feedback
    factor of about 0.13), so the 1 mV point is reached 12 ns later.
+3. The sizes of attempt 2 with Cc 1.67 pF: settle_full at ss_cold
+   19.75 ns (met), noise at ff_hot 498.4 and 465.5 uV (met, 1.6 uV to
+   spare in full mode), settle_full at tt 17.21 ns and settle_low at ss_cold
+   60.82 ns. DRC and LVS pass.
+
+Attempt 3 meets every row checked, but with almost nothing to spare. Power is
+at its limit and the full-mode noise is set by Cc, so any further gain in
+settling at ss_cold needs a cheaper slew or a larger feedback factor, not
+more current.
