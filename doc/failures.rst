@@ -314,9 +314,12 @@ Three attempts followed, each figure from the extracted core.
 3. The sizes of attempt 2 with Cc 1.67 pF: settle_full at ss_cold
    19.75 ns (met), noise at ff_hot 498.4 and 465.5 uV (met, 1.6 uV to
    spare in full mode), settle_full at tt 17.21 ns and settle_low at ss_cold
-   60.82 ns. DRC and LVS pass.
+   60.82 ns. power_full at tt is 3.998 mW. DRC and LVS pass. At ss_hot,
+   however, ``signoff sim signoff/towpath.toml settle_full --corner ss_hot``
+   gives 22.57 ns, so settle_full still misses there. That run has not yet
+   been rerun with its nodes saved, and its cause is not known.
 
-Attempt 3 meets every row checked, but with almost nothing to spare. Power is
+Attempt 3 meets every other row checked, but with almost nothing to spare. Power is
 at its limit and the full-mode noise is set by Cc, so any further gain in
 settling at ss_cold needs a cheaper slew or a larger feedback factor, not
 more current.
