@@ -319,7 +319,7 @@ Three attempts followed, each figure from the extracted core.
    gives 22.57 ns, so settle_full still misses there. That run has not yet
    been rerun with its nodes saved, and its cause is not known.
 
-Attempt 3 meets every other row checked, but with almost nothing to spare. Power is
-at its limit and the full-mode noise is set by Cc, so any further gain in
-settling at ss_cold needs a cheaper slew or a larger feedback factor, not
-more current.
+Attempt 3 meets every other row checked, but with almost nothing to spare.
+Power is at its limit and the full-mode noise is set by Cc, so any further
+gain in settling needs a cheaper slew or a larger feedback factor, not more
+current.
