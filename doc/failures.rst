@@ -316,8 +316,10 @@ Three attempts followed, each figure from the extracted core.
    spare in full mode), settle_full at tt 17.21 ns and settle_low at ss_cold
    60.82 ns. power_full at tt is 3.998 mW. DRC and LVS pass. At ss_hot,
    however, ``signoff sim signoff/towpath.toml settle_full --corner ss_hot``
-   gives 22.57 ns, so settle_full still misses there. That run has not yet
-   been rerun with its nodes saved, and its cause is not known.
+   gives 22.57 ns, so settle_full still misses there. Its hand rerun shows
+   the slew over by 7 ns, as at ss_cold, and then a linear decay with a time
+   constant near 2.9 ns from 220 mV, because gm1 is lower at 85 C. The
+   linear part alone takes about 15.5 ns.
 
 Attempt 3 meets every other row checked, but with almost nothing to spare.
 Power is at its limit and the full-mode noise is set by Cc, so any further
