@@ -311,3 +311,56 @@ within 0.34 mV (ff_hot k = +1 and 0, ff_cold k = +1). At ff_hot the k = +1
 point gave 83.4 dB, 71.1 deg and 58.0 deg. Both runs were stopped after 14
 and 8 minutes, before their last points, so neither printed its rows, and
 loop_low at ss_cold has not been rerun with the pulls off.
+
+1.12 Full-mode settling of 24.75 ns at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the noise sizes of 1.9 drawn and extracted, ``signoff sim
+signoff/towpath.toml settle_full --corner ss_cold`` gave 24.75 ns against
+20 ns (18.52 ns at tt). The deck was rerun by hand with the first-stage
+outputs, the tail node, the summing nodes and the CMFB nodes saved. After the
+step at 375.1 ns the output falling towards 0.55 V (outn) is the slow side.
+o1n rises by 0.67 V in 6 ns and turns its output PMOS off, so outn is pulled
+down by its 400 uA load alone, while the first-stage load current of the
+off side (about 220 to 260 uA, from Cc and the o1n slope) flows through Cc
+into outn against it. outn falls at 37 to 55 mV/ns while outp rises at 100
+to 200 mV/ns, so the output common mode climbs to 1.22 V and the loop slews
+for about 10 ns. At the end of the slew the output overshoots by 306 mV and
+the common mode drops to 0.70 V. The summing nodes follow it through Cf, the
+tail node falls from 0.12 to 0.08 V, and with the tail devices in triode the
+last 270 mV settle with a time constant near 2.4 ns.
+
+Three attempts followed, each figure from the extracted core.
+
+1. Output PMOS widened to 240 um and output loads to 90/2 (600 uA, the
+   whole second stage scaled by 1.5): noise at ff_hot 514.6 and 476.5 uV
+   (full mode missed), and settle_full at ss_cold refused the step with both
+   outputs at 0 V. The hand rerun showed vbn2 still at 0.74 V of its 0.90 V
+   when the first conversion began (0.86 V before), because its 10 uA diode
+   now drives 1.5 times the gate area. The outputs fell to 0 V, the summing
+   nodes followed to 0.67 and 0.80 V, and the tail node stayed at 16 mV with
+   the input pair off. The same sizes with Cc 1.7 pF failed in the same way.
+2. The sizes of attempt 1, the vbn2 branch of tp_bias at 15 uA (the ratio to
+   the output loads kept at 40) and Cc 1.7 pF: settle_full at ss_cold
+   20.17 ns, noise at ff_hot 496.6 and 463.4 uV, settle_full at tt
+   17.55 ns, settle_low at ss_cold 61.35 ns, and power_full at tt 3.998 mW
+   (``residue_full --corner tt --samples 0``). DRC and LVS pass
+   (``signoff run signoff/tp_core.toml --only drc,lvs``). The hand rerun
+   shows the slew over by 7 ns, with the output common mode at most 1.07 V
+   and no overshoot. The last 100 mV then decay with a time constant near
+   2.6 ns, which is the closed loop's own (gm1 over Cc, times the feedback
+   factor of about 0.13), so the 1 mV point is reached 12 ns later.
+3. The sizes of attempt 2 with Cc 1.67 pF: settle_full at ss_cold
+   19.75 ns (met), noise at ff_hot 498.4 and 465.5 uV (met, 1.6 uV to
+   spare in full mode), settle_full at tt 17.21 ns and settle_low at ss_cold
+   60.82 ns. power_full at tt is 3.998 mW. DRC and LVS pass. At ss_hot,
+   however, ``signoff sim signoff/towpath.toml settle_full --corner ss_hot``
+   gives 22.57 ns, so settle_full still misses there. Its hand rerun shows
+   the slew over by 7 ns, as at ss_cold, and then a linear decay with a time
+   constant near 2.9 ns from 220 mV, because gm1 is lower at 85 C. The
+   linear part alone takes about 15.5 ns.
+
+Attempt 3 meets every other row checked, but with almost nothing to spare.
+Power is at its limit and the full-mode noise is set by Cc, so any further
+gain in settling needs a cheaper slew or a larger feedback factor, not more
+current.
