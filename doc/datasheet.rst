@@ -318,7 +318,7 @@ so the first-stage outputs sit near 0.55 V rather than the 0.8 V of the first
 plan, and the telescopic stack below them must fit in that. The table below
 gives the operating point of the first stage in the held phase 2, with the
 summing nodes at vcmi and the outputs at zero differential, from the core_ol
-deck at ss_cold on the schematic of commit 71f166d
+deck at ss_cold on the schematic of commit 022e1db
 (``signoff sim benches/crossings.toml core_ol --corner ss_cold --schematic``,
 rerun by hand with the devices' operating points printed). The margin is
 Vds less Vdsat as the model reports them.
@@ -338,30 +338,30 @@ Vds less Vdsat as the model reports them.
      - 17 mV
    * - input pair (xinp)
      - drain 0.309 V, gate 0.941 V
-     - 0.187 V
+     - 0.188 V
      - 0.072 V
-     - 115 mV
+     - 116 mV
    * - NMOS cascode (xcnp)
-     - gate 1.226 V, drain 0.558 V
-     - 0.248 V
+     - gate 1.226 V, drain 0.568 V
+     - 0.257 V
      - 0.095 V
-     - 153 mV
+     - 162 mV
    * - PMOS cascode (xcpp)
      - gate 0.124 V
-     - 0.861 V
+     - 0.852 V
      - 0.185 V
-     - 676 mV
+     - 667 mV
    * - PMOS load (xlp)
      - gate 0.413 V, drain 1.421 V
      - 0.278 V
      - 0.197 V
      - 80 mV
 
-The first-stage output therefore sits at 0.558 V, and the stack below it
+The first-stage output therefore sits at 0.568 V, and the stack below it
 holds the tail, pair and cascode in saturation with 17 mV of margin left at
 the tail. The tail is the device that leaves saturation first as the summing
 nodes fall. The same run gives 89.2 dB of open-loop gain and a unity-gain
-frequency of 1051 MHz with the phase-2 load.
+frequency of 1363 MHz with the phase-2 load.
 
 6. Verification
 ---------------
