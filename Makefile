@@ -50,7 +50,7 @@ cases:
 	tests/run_cases.sh
 
 signoff: build
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: build generated cases seq-test signoff
 

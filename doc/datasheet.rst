@@ -363,25 +363,65 @@ the tail. The tail is the device that leaves saturation first as the summing
 nodes fall. The same run gives 89.2 dB of open-loop gain and a unity-gain
 frequency of 1363 MHz with the phase-2 load.
 
+5.3 Layout of tp_core
+~~~~~~~~~~~~~~~~~~~~~
+
+tp_core (tp_ota1, tp_ota2, tp_cmfb and the phase-1 shorts with their
+bootstrapped switches) is drawn by layout/tp_core.py, a klayout.db script
+that takes every device size from the cells, so a resized cell is redrawn by
+``make layout``. The input pair is common-centroid over two rows,
+interdigitated ABBA with dummy fingers at both ends. The PMOS loads and both
+cascode pairs follow the same pattern. Cc and the CMFB sense capacitors are
+arrays of four MIM units, and every transistor group sits in its own guard
+ring. The groups are placed in rows with the wiring in met3 channels between
+them, and every port is labelled on metal in the top cell. The picture
+doc/tp_core_layout.png is written from the drawing by ``make layout-png``.
+
+The drawn core's figures below come from the sign-off run named in section 4
+(configuration signoff/tp_core.toml).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, Magic (full rules) and KLayout (kit deck)
+     - no violation in either
+   * - LVS, netgen
+     - 483 devices and 21 ports match
+   * - Area
+     - 114,020 um2
+   * - Extracted wiring capacitance
+     - 5,862 fF
+   * - Open-loop gain and unity-gain frequency, extracted, phase-2 load
+     - 89.0 to 89.9 dB and 733 to 861 MHz over tt, ss_cold and ff_hot
+
 6. Verification
 ---------------
 
 Every figure in section 4 comes from the sign-off command's run of the
-configuration signoff/towpath.toml, on the schematic, at the five corners of
-the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C), ss_hot (1.7 V,
-85 C), ff_hot (1.9 V, 85 C) and ff_cold (1.9 V, -40 C). Mismatch samples use
-fixed seeds. The measurements that the project writes (benches/meas) are
-tested against signals with known answers by tests/run_cases.sh, and the
-sequencer by its self-checking Icarus testbench.
+configurations signoff/towpath.toml and signoff/tp_core.toml at the five
+corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
+ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and ff_cold (1.9 V, -40 C).
+Every deck that holds tp_core simulates its extracted netlist (capacitance
+only), and the other blocks their schematics. Mismatch samples use fixed
+seeds. The measurements that the project writes (benches/meas) are tested
+against signals with known answers by tests/run_cases.sh, and the sequencer
+by its self-checking Icarus testbench.
 
-The following were not run or not built, and are listed in signoff/pending:
+Two planted faults are run by the sign-off command on a copy of the project.
+One shortens a device of the NMOS cascode bias in tp_bias, which the core's
+open-loop gain row must catch, and the other wires one input-pair finger's
+gate to the other side in the layout script, which LVS must catch. The
+corner crossings (slow and cold, fast and hot at 1.7 V, passives against
+transistors) are run once outside CI by ``make crossings`` and recorded in
+doc/crossings.rst.
 
-- the layout of tp_core, and so DRC, LVS and every figure after extraction,
+The following are not built yet, and are listed in signoff/pending with
+every row still missed:
+
 - the real-number model and its comparison with the transistors,
-- the planted faults,
-- the runs at the crossings of the corners (slow and cold, fast and hot at
-  1.7 V, passives against transistors), which are to be run once outside CI
-  before the corners are closed.
+- the sequencer bench around the model, and the model and logic faults.
 
 The noise figures are estimates from .noise of the held phase 2, because
 ngspice has no periodic noise analysis and its devices are silent in
