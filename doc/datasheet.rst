@@ -127,9 +127,11 @@ mode already high takes one period more than in full mode.
 4. Characteristics
 ------------------
 
-The characteristics below come from one signoff run of commit 798ffde, 2026-12-25, schematic, at the corners
-of section 6. Each is the worst over the corners where it was measured. Rows
-that are not met yet are marked, and are listed in signoff/pending.
+The characteristics below come from the signoff run of commit f9a0266 made by
+.ci/run on a clean clone, 2026-12-25, at the corners of section 6, with
+tp_core simulated from its extracted layout. Each is the worst over the
+corners where it was measured. Rows that are not met yet are marked, and are
+listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -141,35 +143,27 @@ that are not met yet are marked, and are listed in signoff/pending.
    * - Residue error, offset removed
      - full mode, 20 MS/s, tt
      - 3.5 mV
-     - 0.11 mV
+     - 1.45 mV
    * - Residue error, offset removed
      - every corner
      - 3.5 mV
-     - 0.49 mV; 703 mV at ss_cold (unmet)
+     - 1.45 mV at tt and ff; 74.0 and 95.9 mV at ss_cold and ss_hot (unmet)
+   * - Residue error, 8 mismatch samples
+     - tt and ss_cold
+     - 3.5 mV
+     - 3.74 mV at tt, 138.3 mV at ss_cold (unmet)
    * - 1 mV settling after a 1.6 V step
      - full mode
      - 20 ns
-     - 14.1 ns at ss_hot; output short of 0.8 V at ss_cold (unmet)
+     - 19.75 ns at ss_cold; 22.57 ns at ss_hot (unmet)
    * - 1 mV settling after a 1.6 V step
      - low-power mode
      - 80 ns
-     - 35.7 ns at ss_hot
-   * - Open-loop DC gain
+     - 60.8 ns at ss_cold
+   * - Open-loop gain, gain error, phase margins
      - full / low-power mode
-     - 66 dB
-     - 85.4 / 83.8 dB (three corners of each not measured)
-   * - Closed-loop gain error at +-0.8 V
-     - full / low-power mode
-     - 0.3 %
-     - 0.031 / 0.036 %
-   * - Differential phase margin
-     - full / low-power mode
-     - 55 deg
-     - 85.6 / 76.1 deg
-   * - Common-mode phase margin
-     - full / low-power mode
-     - 45 deg
-     - 64.4 / 60.8 deg
+     - 66 dB, 0.3 %, 55 deg, 45 deg
+     - not measured / 82.7 dB, 0.049 %, 77.4 deg, 63.5 deg at ff_hot only
    * - Power-down release to ready
      - full mode
      - 250 ns
@@ -177,19 +171,19 @@ that are not met yet are marked, and are listed in signoff/pending.
    * - First conversion after ready
      - 20 ns into phase 2
      - 1 mV
-     - 0.60 mV
+     - 0.35 mV at tt and ff; 26.1 and 30.2 mV at ss_cold and ss_hot (unmet)
    * - Integrated output noise, estimate from .noise
      - 85 C, full / low-power mode
      - 500 uV
-     - 685 / 647 uV (unmet)
+     - 461.6 / 441.0 uV
    * - Supply power
      - full mode, tt
      - 4 mW
-     - 2.44 mW
+     - 3.998 mW
    * - Supply power
      - low-power mode, tt (stretch)
      - 0.6 mW
-     - 0.637 mW
+     - 1.024 mW (unmet)
    * - Power-down supply current
      - ff_hot, reference excluded
      - 2 uA
@@ -197,7 +191,7 @@ that are not met yet are marked, and are listed in signoff/pending.
    * - Input-referred offset sigma
      - 30 mismatch samples, tt (stretch)
      - 3 mV
-     - 2.62 mV
+     - 2.98 mV
 
 5. Blocks
 ---------
@@ -377,8 +371,8 @@ ring. The groups are placed in rows with the wiring in met3 channels between
 them, and every port is labelled on metal in the top cell. The picture
 doc/tp_core_layout.png is written from the drawing by ``make layout-png``.
 
-The drawn core's figures below come from the sign-off run named in section 4
-(configuration signoff/tp_core.toml).
+The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
+on commit f9a0266.
 
 .. list-table::
    :header-rows: 1

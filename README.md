@@ -36,36 +36,43 @@ SystemVerilog sequencer brings the stage from power-down to a ready flag.
 
 ## Results
 
-Every figure below comes from one signoff run of commit 798ffde, 2026-12-25, schematic, at the five corners
-of the specification (tt, ss_cold, ss_hot, ff_hot, ff_cold). No layout is
-drawn yet and the real-number model is not built, so no figure comes from an
-extracted layout or from the model. Rows marked unmet stand in
-`signoff/pending` with their reasons.
+Every figure below comes from the signoff run of commit f9a0266 made by
+`.ci/run` on a clean clone (2026-12-25, 83 minutes on 8 cores), at the five
+corners of the specification (tt, ss_cold, ss_hot, ff_hot, ff_cold), except
+the drawn core's figures, which come from `signoff run signoff/tp_core.toml`
+on the same commit. "Extracted" means that tp_core was simulated from its
+extracted layout (capacitance only) with the other blocks from their
+schematics. That run ended SIGNOFF FAIL, because the pending list it read did
+not yet name every miss; the list now names exactly the items that run
+failed. Rows marked unmet or not measured stand in `signoff/pending` with
+their reasons. The real-number model is not built yet.
 
-| Row | Limit | Result | Status |
-|---|---|---|---|
-| Residue error, full mode, tt (residue_tt) | ≤ 3.5 mV | 0.11 mV, 2.44 mW | met |
-| Residue error, every corner (residue_all) | ≤ 3.5 mV | 0.11 to 0.49 mV; 703 mV at ss_cold | unmet at ss_cold |
-| Residue error, 8 mismatch samples (residue_mismatch) | ≤ 3.5 mV | ≤ 2.0 mV at tt; up to 712 mV at ss_cold | unmet at ss_cold |
-| Settling, full mode (settle_full) | ≤ 20 ns | 7.8 to 14.1 ns; output short of 0.8 V at ss_cold | unmet at ss_cold |
-| Settling, low-power mode (settle_low) | ≤ 80 ns | 18.3 to 35.7 ns | met |
-| Open-loop gain, full / low (a0_full, a0_low) | ≥ 66 dB | 85.4 to 86.5 dB / 83.8 to 85.3 dB where measured | not measured at three corners each |
-| Gain error, full / low | ≤ 0.3 % | 0.027 to 0.031 % / 0.031 to 0.036 % where measured | not measured at three corners each |
-| Differential phase margin, full / low | ≥ 55° | 85.6 to 88.8° / 76.1 to 78.6° where measured | not measured at three corners each |
-| Common-mode phase margin, full / low | ≥ 45° | 64.4 to 66.0° / 60.8 to 63.8° where measured | not measured at three corners each |
-| Power-down release to ready (wake_time) | ≤ 250 ns | 175.2 to 175.4 ns | met |
-| First conversion after ready (wake_settled) | ≤ 1 mV | 0.06 to 0.60 mV | met |
-| Output noise at 85 °C, full / low (estimate from .noise) | ≤ 500 µV | 619 to 685 µV / 573 to 647 µV | unmet |
-| Supply power, full mode, tt (power_full) | ≤ 4 mW | 2.44 mW | met |
-| Power-down current, ff_hot (power_down) | ≤ 2 µA | 0.32 µA | met |
-| Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | met |
-| Sequencer flow: violations, setup, hold slack | 0, ≥ 0, ≥ 0 | 0, 9.39 ns, 0.205 ns | met |
-| Mode changes with their clock (project row) | ≤ 3.5 mV | 0.20 to 0.76 mV; 747 mV at ss_cold | unmet at ss_cold |
-| Bootstrapped gate over vdd, ff_hot (project row) | ≤ 1.0 | 1.009 | unmet |
-| Phase generator: non-overlap, phase 2 width, set-up (project rows) | ≥ 0.5, ≥ 22.5, ≥ 1 ns | 0.63, 22.68, 1.78 ns | met |
-| Low-mode power, tt (stretch) | ≤ 0.6 mW | 0.637 mW | unmet (stretch) |
-| Input-referred offset sigma, 30 samples (stretch) | ≤ 3 mV | 2.62 mV | met (stretch) |
-| Model settling against transistors (model_settle) | ≤ 15 % | not built | open |
+| Row | Limit | Result | View | Status |
+|---|---|---|---|---|
+| Residue error, full mode, tt (residue_tt) | ≤ 3.5 mV | 1.45 mV | extracted | met |
+| Residue error, every corner (residue_all) | ≤ 3.5 mV | 0.60 to 1.45 mV; 74.0 mV at ss_cold, 95.9 mV at ss_hot | extracted | unmet at ss |
+| Residue error, 8 mismatch samples at tt and ss_cold (residue_mismatch) | ≤ 3.5 mV | 1.23 to 3.74 mV at tt; 84.5 to 138.3 mV at ss_cold | extracted | unmet |
+| Settling, full mode (settle_full) | ≤ 20 ns | 13.06 to 19.75 ns; 22.57 ns at ss_hot | extracted | unmet at ss_hot |
+| Settling, low-power mode (settle_low) | ≤ 80 ns | 35.4 to 60.8 ns | extracted | met |
+| Open-loop gain, gain error, phase margins, full mode | ≥ 66 dB, ≤ 0.3 %, ≥ 55°, ≥ 45° | not measured (held operating point) | extracted | not measured |
+| The same, low-power mode | as above | 82.7 dB, 0.049 %, 77.4°, 63.5° at ff_hot; other corners not measured | extracted | not measured at four corners |
+| Power-down release to ready (wake_time) | ≤ 250 ns | 175.2 to 175.4 ns | extracted | met |
+| First conversion after ready (wake_settled) | ≤ 1 mV | 0.02 to 0.35 mV; 26.1 mV at ss_cold, 30.2 mV at ss_hot | extracted | unmet at ss |
+| Output noise at 85 °C, full / low (estimate from .noise) | ≤ 500 µV | 419.8 to 461.6 µV / 394.6 to 441.0 µV | extracted | met |
+| Supply power, full mode, tt (power_full) | ≤ 4 mW | 3.998 mW | extracted | met |
+| Power-down current, ff_hot (power_down) | ≤ 2 µA | 0.32 µA | extracted | met |
+| Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | logic | met |
+| Sequencer flow: violations, setup, hold slack | 0, ≥ 0, ≥ 0 | 0, 9.39 ns, 0.205 ns | routed | met |
+| Mode changes with their clock (project row) | ≤ 3.5 mV | 1.05 to 1.49 mV; 78.0 and 87.8 mV at ss_cold and ss_hot | extracted | unmet at ss |
+| Short power-down, released with clk high / low (project rows) | ≤ 250 ns, ≤ 1 mV | 187.9 / 162.9 ns; 25.5 to 31.2 mV at ss | extracted | unmet at ss |
+| Bootstrapped gate over vdd, ff_hot (project row) | ≤ 1.0 | 1.034 | extracted | unmet |
+| Phase generator: non-overlap, phase 2 width, set-up (project rows) | ≥ 0.5, ≥ 22.5, ≥ 1 ns | 0.63, 22.68, 1.78 ns | schematic | met |
+| Core open-loop gain with its phase-2 load (tp_core.toml) | ≥ 66 dB | 89.0 to 89.9 dB (733 to 861 MHz) | extracted | met |
+| Core DRC (Magic, KLayout), LVS, area | clean, match | clean, 483 devices and 21 ports, 114,024 µm² | layout | met |
+| Planted faults: bias length slip, input-pair finger gate swapped | caught | caught by core_a0 and by LVS | extracted, layout | met |
+| Low-mode power, tt (stretch) | ≤ 0.6 mW | 1.024 mW | extracted | unmet (stretch) |
+| Input-referred offset sigma, 30 samples (stretch) | ≤ 3 mV | 2.98 mV | extracted | met (stretch) |
+| Model settling against transistors (model_settle) | ≤ 15 % | not built | — | open |
 
 The main bench (`make`) prints the residue figures of eight conversions at
 20 MS/s at the typical corner.
@@ -83,7 +90,8 @@ Build everything from source and run every test and sign-off configuration:
 ## Tools
 
 The project needs the machine's ngspice 45, Yosys (with read_slang), Icarus
-Verilog, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`,
+Verilog, OpenROAD and its flow, KLayout's Python module (`$PYTHON_EXE`), Magic,
+netgen, the SKY130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`,
 which judges every row of the specification. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is
 listed in `signoff/pending`, with its reason.
