@@ -30,38 +30,15 @@ vclk_s   clk_s   0  pulse(0 {vdd} {trel-2.5*per} 200p 200p {per/2-200p} {per})
 rclk     clk_s   clk   50
 vpd_s    pd_s    0  pwl(0 0 200n {vdd} {trel} {vdd} {trel+200p} 0)
 rpd      pd_s    pd    50
-rmode    0       mode  50
 
-* ---- Input +0.2 V, no decision -------------------------------------------------------
+* ---- Input +0.2 V -------------------------------------------------------------------
 vinp_s inp_s 0 pwl(0 0 200n 1.0)
 vinn_s inn_s 0 pwl(0 0 200n 0.8)
-rinp inp_s inp 50
-rinn inn_s inn 50
-rup0 0 up0 50
-rup1 0 up1 50
-rup2 0 up2 50
-rup3 0 up3 50
-rdn0 0 dn0 50
-rdn1 0 dn1 50
-rdn2 0 dn2 50
-rdn3 0 dn3 50
-
-* ---- Stage and the next stage's sampling capacitors --------------------------------
-.include dut.inc
-
-.csparam tstop = {trel+9*per}
-.csparam vhalfv = {vdd/2}
+.include wake_stage.inc
 
 .control
 save v(outp) v(outn) v(ready) v(pd) v(xdut.p2)
 tran 0.1n $&tstop 0 2n uic
-let vpd = v(pd)
-let vready = v(ready)
-let vphase2 = v(xdut.p2)
-let vres = v(outp) - v(outn)
-let vhalf = vhalfv
-let tdelay = 20n
-let nlater = 4
 .endc
-.include meas/wake.inc
+.include wake_readout.inc
 .end
