@@ -11,8 +11,8 @@ xlp    outp  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=90 l=2 nf=60 ad=13.05 as
 xln    outn  vbn2  vssa  vssa sky130_fd_pr__nfet_01v8 w=90 l=2 nf=60 ad=13.05 as=13.485 pd=107.4 ps=110.98
 
 * ---- Miller compensation ---------------------------------------------------
-xccp   o1p   mp  sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75                                                                    ; Cc 1.67 pF, sets the noise bandwidth
-xccn   o1n   mn  sky130_fd_pr__cap_mim_m3_1 w=28.75 l=28.75
+xccp   o1p   mp  sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7                                                                    ; Cc 1.55 pF, sets the noise bandwidth; Cu 200 fF raised F, so less Cc meets noise
+xccn   o1n   mn  sky130_fd_pr__cap_mim_m3_1 w=27.7 l=27.7
 xrcp   mp    outp vssa sky130_fd_pr__res_high_po_1p41 l=0.51                                                                   ; Rc near 1/gm2; a larger Rc lifts the noise above the loop bandwidth
 xrcn   mn    outn vssa sky130_fd_pr__res_high_po_1p41 l=0.51
 

@@ -9,16 +9,16 @@
 
 * ---- capacitors ------------------------------------------------------------
 * Top plates (c0) face the summing nodes, bottom plates the switches.
-xcup0    sump    bp0     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 ; Cu 150 fF
-xcup1    sump    bp1     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcup2    sump    bp2     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcup3    sump    bp3     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcun0    sumn    bn0     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcun1    sumn    bn1     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcun2    sumn    bn2     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcun3    sumn    bn3     sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
-xcfp     sump    outp    sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51 ; Cf = Cu
-xcfn     sumn    outn    sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
+xcup0    sump    bp0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; Cu 200 fF: the input pair's share of the summing node falls, so F rises
+xcup1    sump    bp1     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcup2    sump    bp2     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcup3    sump    bp3     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun0    sumn    bn0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun1    sumn    bn1     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun2    sumn    bn2     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun3    sumn    bn3     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfp     sump    outp    sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 ; Cf = Cu
+xcfn     sumn    outn    sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * ---- summing nodes to vcmi, early phase 1 ----------------------------------
 xsvp     vdda vssa vcmi sump p1e  tp_bootsw

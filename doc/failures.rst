@@ -364,3 +364,17 @@ Attempt 3 meets every other row checked, but with almost nothing to spare.
 Power is at its limit and the full-mode noise is set by Cc, so any further
 gain in settling needs a cheaper slew or a larger feedback factor, not more
 current.
+
+4. Cu and Cf raised from 150 to 200 fF and Cc lowered to 1.55 pF. In a
+   Miller stage the integrated output noise goes as 1/(F Cc) and the linear
+   settling time constant as Cc/(F gm1), so a larger feedback factor F pays
+   for both. With Cu at 200 fF the input pair's gate capacitance is a
+   smaller share of the summing node, and the noise fell enough to give back
+   part of Cc. On the schematic of commit ab8f8de plus this change:
+   ``signoff sim signoff/towpath.toml settle_full --corner ss_hot --samples
+   0 --schematic`` gives 19.00 ns (21.35 ns before; Cu at 200 fF with Cc
+   kept at 1.67 pF gave 20.55 ns, and Cu at 250 fF with Cc 1.67 pF gave
+   20.06 ns), settle_full at tt, ss_cold, ff_hot and ff_cold 10.99 to
+   16.78 ns, settle_low 27.60 to 45.25 ns, noise at ff_hot 489.7 and
+   461.9 uV, noise at ss_hot 447.4 and 412.4 uV, and residue_full at tt
+   0.15 mV and 3.80 mW. The extracted figures come from the sign-off run.
