@@ -245,56 +245,33 @@ Rh51  xcore.xcmfb.xs1bn.gate   h51a  1G noisy=0
 Lh51  h51a                     h51b  1n
 Vh51  h51b   xcore.xcmfb.xs1bn.bot   0
 
-* ---- Bench aids -----------------------------------------------------------------------
+* ---- Start of the transient ---------------------------------------------------------
 * The summing nodes start at vcmi, so the transient need not charge them from
 * 0 V through the bias. One-sided pulls keep the transient's first operating
-* point off the state with the input pair cut off. At ss_cold a held point can
-* lie where the output pulls act, so the loop decks turn all of them off before
-* each held .op (benches/held_guide.inc).
+* point off the state with the input pair cut off. A held .op sets held_start
+* to 1, which turns them off (benches/held_start.inc).
+.param held_start = 0
 Vinit  init    0      dc 0 pwl(0 1 4n 1 4.2n 0)
 Bip    sump    vcmi   i = (v(sump) - v(vcmi))*v(init)*1m
 Bin    sumn    vcmi   i = (v(sumn) - v(vcmi))*v(init)*1m
-Vaid   aid     0      dc 1 pwl(0 0 1n 0)
+Vaid   aid     0      dc {1 - held_start} pwl(0 0 1n 0)
 Bap    0       sump   i = v(aid)*10m*max(0, v(vcmi) - 0.25 - v(sump))
 Ban    0       sumn   i = v(aid)*10m*max(0, v(vcmi) - 0.25 - v(sumn))
 Bop    0       outp   i = v(aid)*10m*max(0, 0.35 - v(outp))
 Bon    0       outn   i = v(aid)*10m*max(0, 0.35 - v(outn))
 B1p    xcore.o1p 0    i = v(aid)*10m*max(0, v(xcore.o1p) - {vdd} + 0.35)
 B1n    xcore.o1n 0    i = v(aid)*10m*max(0, v(xcore.o1n) - {vdd} + 0.35)
-* With the holds closed the stage also has a DC state with the input pair off
-* (tail node near 15 mV, outputs low). These two lift the summing nodes only
-* while the tail node is below 0.1 V, which no working point reaches.
+* Btp and Btn lift the summing nodes only while the tail node is below 0.1 V,
+* which no working point reaches.
 Btp    0       sump   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
 Btn    0       sumn   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
-
-* ---- Guides for the held .op ----------------------------------------------------------
-* Off in the transient. Before each held .op the deck sets every target to the
-* transient's value and turns the guides on (benches/held_guide.inc). A guide
-* pulls only while its node is more than 50 mV from its target, so it carries
-* no current at a held point that matches the transient, and the .op cannot
-* settle in a state far from it.
-Vguide guide   0      0
-Vg1    g1      0      0
-Vg2    g2      0      0
-Vg3    g3      0      0
-Vg4    g4      0      0
-Vg5    g5      0      0
-Vg6    g6      0      0
-Vg7    g7      0      0
-Vg8    g8      0      0
-Bg1    0  sump              i = v(guide)*10m*(max(0, v(g1) - 0.05 - v(sump)) - max(0, v(sump) - v(g1) - 0.05))
-Bg2    0  sumn              i = v(guide)*10m*(max(0, v(g2) - 0.05 - v(sumn)) - max(0, v(sumn) - v(g2) - 0.05))
-Bg3    0  outp              i = v(guide)*10m*(max(0, v(g3) - 0.05 - v(outp)) - max(0, v(outp) - v(g3) - 0.05))
-Bg4    0  outn              i = v(guide)*10m*(max(0, v(g4) - 0.05 - v(outn)) - max(0, v(outn) - v(g4) - 0.05))
-Bg5    0  xcore.o1p         i = v(guide)*10m*(max(0, v(g5) - 0.05 - v(xcore.o1p)) - max(0, v(xcore.o1p) - v(g5) - 0.05))
-Bg6    0  xcore.o1n         i = v(guide)*10m*(max(0, v(g6) - 0.05 - v(xcore.o1n)) - max(0, v(xcore.o1n) - v(g6) - 0.05))
-Bg7    0  xcore.xota1.tail  i = v(guide)*10m*(max(0, v(g7) - 0.05 - v(xcore.xota1.tail)) - max(0, v(xcore.xota1.tail) - v(g7) - 0.05))
-Bg8    0  xcore.vtcm        i = v(guide)*10m*(max(0, v(g8) - 0.05 - v(xcore.vtcm)) - max(0, v(xcore.vtcm) - v(g8) - 0.05))
 .option gmin=1e-14 itl1=1000
-.nodeset v(outp)=0.9 v(outn)=0.9 v(drvp)=0.9 v(drvn)=0.9 v(sump)=1 v(sumn)=1
-+ v(xcore.o1p)=0.8 v(xcore.o1n)=0.8 v(xcore.xota2.mp)=0.9 v(xcore.xota2.mn)=0.9
-+ v(xcore.xota1.n1p)=0.4 v(xcore.xota1.n1n)=0.4 v(xcore.xota1.n2p)=1.45 v(xcore.xota1.n2n)=1.45
-+ v(xcore.xota1.tail)=0.23 v(xcore.xcmfb.sense)=0.68 v(xcore.vtcm)=0.73
+
+* ---- Start pulls -------------------------------------------------------------------------
+* Every net of the stage has a pull, set to its transient value before a held
+* .op (benches/held_start.inc), so that Newton starts at the answer. The
+* pulls act only until the nodesets are released.
+.include held_nodes.inc
 
 * ---- Hold lists ------------------------------------------------------------------------
 * Phase 2 holds Cf, Cs and the phase-2 vcm switches (units 1-3 always, unit 0
@@ -349,10 +326,9 @@ set held_p1_srcs  = ( vcmi vcmi inp inp inp inp inn inn inn inn outp xcore.o1p
 set held_p1_watch = ( outp sump sumn )
 set held_p1_refs  = ( outn vcmi vcmi )
 
-set held_guide = ( sump sumn outp outn xcore.o1p xcore.o1n xcore.xota1.tail xcore.vtcm )
 set held_saves = ( v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vcmi) v(vbcm) v(inp) v(inn)
 + v(vssa) v(xcore.o1p) v(xcore.o1n) v(xcore.vtcm) v(xcore.xcmfb.sense) v(xcore.xota1.tail) )
-foreach held_node $held_top $held_bot $held_p2_gates_k0 $held_p1_gates
+foreach held_node $held_top $held_bot $held_p2_gates_k0 $held_p1_gates $held_nodes
   set held_saves = ( $held_saves v($held_node) )
 end
 .endc

@@ -35,36 +35,34 @@ set at_0 = "$&atzero"
 set at_m1 = "$&last"
 let vd = v(vdda)[0]
 set vd = "$&vd"
-alter vp2 dc = $vd
-alter vp2b dc = 0
 
 foreach k 1 0 -1
 
 * ---- Held operating point --------------------------------------------------------
   set held_watch = ( $held_p2_watch )
   set held_refs = ( $held_p2_refs )
+  set held_use = ( $held_p2_k1 )
+  set held_gates = ( $held_p2_gates_k1 )
+  set held_srcs = ( $held_p2_srcs_k1 )
+  if $k = 1
+    set held_at = $at_1
+  end
   if $k = 0
     set held_at = $at_0
     set held_use = ( $held_p2_k0 )
     set held_gates = ( $held_p2_gates_k0 )
     set held_srcs = ( $held_p2_srcs_k0 )
-    alter vkup dc = 0
-    alter vkdn dc = 0
-  else
-    set held_use = ( $held_p2_k1 )
-    set held_gates = ( $held_p2_gates_k1 )
-    set held_srcs = ( $held_p2_srcs_k1 )
-    if $k = 1
-      set held_at = $at_1
-      alter vkup dc = 1
-      alter vkdn dc = 0
-    else
-      set held_at = $at_m1
-      alter vkup dc = 0
-      alter vkdn dc = 1
-    end
   end
-.include held_guide.inc
+  if $k = -1
+    set held_at = $at_m1
+  end
+.include held_start.inc
+  alter vp2 dc = $vd
+  alter vp2b dc = 0
+  let heldkup = {$held_tran}.v(kup)[$held_at]
+  let heldkdn = {$held_tran}.v(kdn)[$held_at]
+  alter vkup dc = $&heldkup
+  alter vkdn dc = $&heldkdn
 .include meas/held.inc
   if $held_ok < 0.5
     set failed = 1

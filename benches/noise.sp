@@ -78,6 +78,8 @@ foreach lm 0 1
   alterparam lowmode = $lm
   alterparam tp1 = $&t1
   alterparam tpre = $&tpr
+  alterparam held_r = 1T
+  alterparam held_start = 0
   reset
   save $held_saves v(vdda) v(tk)
 
@@ -97,6 +99,11 @@ foreach lm 0 1
 
 * ---- Phase under test ----------------------------------------------------------------
 * Phase 1 is taken just before the early phase 1 opens, phase 2 at the end.
+    set held_at = $at1
+    if $ph = 2
+      set held_at = $at2
+    end
+.include held_start.inc
     if $ph = 1
       alter vp1 dc = $vd
       alter vp1b dc = 0
@@ -104,7 +111,6 @@ foreach lm 0 1
       alter vp1eb dc = 0
       alter vp2 dc = 0
       alter vp2b dc = $vd
-      set held_at = $at1
       set held_use = ( $held_p1 )
       set held_gates = ( $held_p1_gates )
       set held_srcs = ( $held_p1_srcs )
@@ -117,7 +123,6 @@ foreach lm 0 1
       alter vp1eb dc = $vd
       alter vp2 dc = $vd
       alter vp2b dc = 0
-      set held_at = $at2
       set held_use = ( $held_p2_k0 )
       set held_gates = ( $held_p2_gates_k0 )
       set held_srcs = ( $held_p2_srcs_k0 )
