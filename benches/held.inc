@@ -1,8 +1,9 @@
 * ==============================================================================
 * held.inc  held phase-1 and phase-2 circuit with DC holds
 * ==============================================================================
-* The including deck sets lowmode, tpre and tp1, drives the decision nodes kup
-* and kdn, and includes meas/held.inc in its .control block after a transient.
+* The including deck sets lowmode, tpre and tp1 and drives the decision nodes
+* kup and kdn. After a transient its .control block includes held_start.inc,
+* sets its phase and decision sources, and includes meas/held.inc.
 *
 * Every capacitor that only charge holds in a held phase has a hold: a source
 * in series with an inductor and a resistor. The resistor is 1 Gohm during the

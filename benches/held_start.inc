@@ -1,5 +1,5 @@
 * ==============================================================================
-* held_start.inc  nodesets of a held .op from the transient
+* held_start.inc  start of a held .op from the transient
 * ==============================================================================
 * Control lines. Needs held_tran and held_at, as meas/held.inc does. The reset
 * drops every alter and the save list, so the deck sets its phase and decision

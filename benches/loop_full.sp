@@ -7,7 +7,7 @@ Towpath-MDAC loop gains in a held phase 2, full mode
 .param lowmode    = 0
 .param tpre       = 12n
 .param tp1        = 25n
-.param tseg       = 25n
+.param tseg       = 40n
 .param tstep      = 0.5n
 .include loop_body.inc
 .end
