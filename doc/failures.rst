@@ -312,6 +312,71 @@ point gave 83.4 dB, 71.1 deg and 58.0 deg. Both runs were stopped after 14
 and 8 minutes, before their last points, so neither printed its rows, and
 loop_low at ss_cold has not been rerun with the pulls off.
 
+In the next clean-clone CI run on the extracted core, loop_full reached the
+30-minute time-out at tt, ss_hot and ff_hot and refused its held point at
+ss_cold (1.05 mV) and ff_cold (64 mV), and loop_low printed only at ff_hot.
+
+The guides were then replaced by a start at the transient. Every net of the
+stage (830, listed from the cells by benches/gen_held_nodes.py) has a resistor
+to a node of its own that carries only a nodeset. Before each held .op,
+benches/held_start.inc sets every nodeset to its net's transient value and
+every resistor from 1 Tohm to 1 ohm by alterparam, and reset rebuilds the
+circuit. Newton's first iterations therefore hold every net at its transient
+value, and once the nodesets are released those nodes carry no current, so
+.op, .ac and .noise see the stage and its holds alone. The same reset sets
+the start-up pulls to zero. The guides, held_guide.inc and the old nodeset
+line are gone. A .if block that left the pulls out of the held circuit was
+tried first, but with any .if in the deck ngspice also evaluated the kit's
+unused models, whose parameters are not defined (crdlm5 and 44 more), and
+the run stopped at once.
+
+With the start pulls (commit 38a5023), every held .op and every .ac converged
+by Newton alone, with no gmin or source stepping. Only the transient's own .op
+still steps gmin at the cold corners and at ff_hot in low-power mode (52 s for
+that .op alone at ss_cold). loop_full at tt, ss_hot, ff_cold and ff_hot and
+loop_low at every corner printed all their rows.
+
+loop_full at ss_cold still refused its k = -1 point, 1.05 mV from the
+transient. The deck was rerun by hand with every net of the stage compared
+with the transient. At the held instant both outputs were still falling,
+outn by 0.92 mV in the last 2 ns, and the held .op put them 0.94 and
+1.05 mV lower. The Cr plate ap was 38 mV from its held value and still
+moving by 3.8 mV in 2 ns, and vbn2 was 8.1 mV below its DC value, so the
+common mode had not settled 25 ns after the step. The loop_full segments
+were lengthened to 40 ns (commit 1286cb8), and the same command then held
+every point within 0.39 mV.
+
+The figures below are the worst over the three points, each from ``signoff
+sim signoff/towpath.toml BENCH --corner CORNER`` on the extracted core, with
+loop_full at 40 ns segments.
+
+=========  =======  =======  ======  ========  ========  =========
+Bench      Corner   A0       GE      PM dm     PM cm     Run time
+                    (dB)     (%)     (deg)     (deg)     (min:s)
+=========  =======  =======  ======  ========  ========  =========
+loop_full  tt       85.50    0.0349  91.24     69.23     3:23
+loop_full  ss_cold  68.87    0.2306  93.32     71.17     5:40
+loop_full  ss_hot   81.55    0.0532  90.78     71.21     3:05
+loop_full  ff_cold  85.70    0.0357  91.54     67.54     6:36
+loop_full  ff_hot   84.66    0.0398  88.56     67.47     3:49
+loop_low   tt       83.34    0.0442  77.68     63.37     4:14
+loop_low   ss_cold  82.52    0.0473  78.47     64.59     5:26
+loop_low   ss_hot   80.81    0.0571  77.90     65.52     3:25
+loop_low   ff_cold  84.77    0.0392  77.90     61.81     7:08
+loop_low   ff_hot   82.74    0.0489  77.37     63.45     6:35
+=========  =======  =======  ======  ========  ========  =========
+
+A0 and the gain error of loop_full at ss_cold come from the k = +1 point,
+with the low output near 0.12 V, as before. The noise deck shares the held
+circuit, and ``signoff sim signoff/towpath.toml noise --corner ss_hot`` held
+every point within 0.34 mV and gave 419.8 uV in full mode and 394.6 uV in
+low-power mode, in 2:40.
+
+The runs at the cold corners and loop_low at ff_hot still take longer than
+5 minutes. Most of it is the transient's first .op: the same .op run alone
+at ff_cold took 3269 Newton iterations, 1000 of them in the direct attempt
+(itl1) and the rest in dynamic gmin stepping. That .op is not mended yet.
+
 1.12 Full-mode settling of 24.75 ns at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
