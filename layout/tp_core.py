@@ -78,7 +78,7 @@ TRACK = 0.8        # met3 track pitch
 GAP = 2.0          # between items of a row, over the n-well spacing
 
 CLOCKS = {"p1", "p1b", "p2", "p2b", "pre", "preb", "on"}
-QUIET = {"sense"}
+QUIET = {"sense", "vtcm"}
 PAIRS = {"sump": "sumn", "inp_g": "inn_g", "n1p": "n1n", "n2p": "n2n", "o1p": "o1n", "mp": "mn",
          "drvp": "drvn", "outp": "outn", "ap": "an", "bp": "bn"}
 PAIRS.update({n: p for p, n in PAIRS.items()})
@@ -125,6 +125,7 @@ class Item:
     def __init__(self, name=None, cell=None, pins=()):
         self.cell = cell or layout.create_cell(name)
         self.pins = list(pins)
+        self.lift = 0.0
 
     def pin(self, x, y, net):
         self.pins.append((snap(x), snap(y), net))
@@ -170,15 +171,21 @@ def abba(count):
     return "".join("ABBA"[i % 4] for i in range(count))
 
 
-def bars(places, taken):
+def bars(places, taken, fixed=None):
     """Met1 bars for the nets at places [(x, net)], packed onto as few levels
     as their spans allow. Each bar takes its riser at one of its own contacts
-    that is clear of every riser already taken; met2 crosses the devices."""
+    that is clear of every riser already taken, or at the x given in fixed;
+    met2 crosses the devices."""
+    fixed = fixed or {}
     nets = {}
     for x, net in places:
         nets.setdefault(net, []).append(x)
     spans = {}
     for net, xs in nets.items():
+        if net in fixed:
+            riser = fixed[net]
+            spans[net] = (min(xs + [riser]) - 0.16, max(xs + [riser]) + 0.16, riser)
+            continue
         near = sorted(xs) + sorted((x + k * 0.05 * sign for x in xs for k in range(1, 80) for sign in (1, -1)),
                                    key=lambda c: min(abs(c - x) for x in xs))
         riser = snap(next(c for c in near if all(abs(c - t) >= SLOT for t in taken)))
@@ -193,18 +200,28 @@ def bars(places, taken):
     return spans, level, len(ends)
 
 
-def group(name, kind, body, rows):
+def group(name, kind, body, rows, join=False):
     """Rows of transistor arrays in one guard ring.
 
     S/D columns run down on li1 to met1 bars, one a net, and gates run up to
-    bars above the row. Each bar rises on met2 from one of its contacts."""
+    bars above the row. Each bar rises on met2 from one of its contacts.
+
+    With join, kind and body are given for each row, each row gets a ring of
+    its own, and every bar of a net takes the riser of its first bar, so the
+    net is wired inside the group and leaves it once, from its top bar."""
     item = Item(name)
     cell = item.cell
-    taken, y, right = [], 0.0, 0.0
-    for row in rows:
+    kinds = kind if join else [kind] * len(rows)
+    bodies = body if join else [body] * len(rows)
+    taken, y, right, joined = [], 0.0, 0.0, {}
+    for kind, body, row in zip(kinds, bodies, rows):
+        y_start = y
         # columns and gate contacts, along x
         x, cols, spots, runs = 0.0, [], [], []
-        for a in row:
+        for k, a in enumerate(row):
+            # a PMOS on another body starts a well of its own, 1.27 um from the last
+            if k and a.get("body", body) != row[k - 1].get("body", body):
+                x += 2.35
             pitch = a["l"] + SD
             nf = len(a["gates"])
             a["x"] = x
@@ -227,8 +244,11 @@ def group(name, kind, body, rows):
         right = max(right, x_end)
 
         # bar levels
-        low, low_level, nb = bars(cols, taken)
-        high, high_level, nt = bars(spots, taken)
+        fixed = {net: places[0][0] for net, places in joined.items()}
+        low, low_level, nb = bars(cols, taken, fixed)
+        if join:
+            fixed.update((net, riser) for net, (_, _, riser) in low.items())
+        high, high_level, nt = bars(spots, taken, fixed)
         low_y = {net: y + 0.25 + (nb - 1 - k) * BAR for net, k in low_level.items()}
         wmax = max(a["wf"] for a in row)
         y0 = y + nb * BAR + 0.35
@@ -263,21 +283,70 @@ def group(name, kind, body, rows):
             square(cell, LICON, cx, yt + 0.175, 0.17)
             rect(cell, LI, cx - 0.085, yt + 0.01, cx + 0.085, high_y[net] + 0.085)
             square(cell, MCON, cx, high_y[net], 0.17)
-        rect(cell, NSDM if kind == "n" else PSDM, -0.125, y0 - 0.125, x_end + 0.125, y0 + wmax + 0.125)
+        wells = []
+        for a in row:
+            if wells and wells[-1][0] == a.get("body", body) and wells[-1][2] + 0.45 == a["x"]:
+                wells[-1][2:] = [a["x1"], max(wells[-1][3], a["wf"])]
+            else:
+                wells.append([a.get("body", body), a["x"], a["x1"], a["wf"]])
+        for _, x1, x2, _ in wells:
+            rect(cell, NSDM if kind == "n" else PSDM, x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + wmax + 0.125)
 
         # bars and their risers
         for spans, bar_y in ((low, low_y), (high, high_y)):
             for net, (lo, hi, riser) in spans.items():
                 rect(cell, M1, lo, bar_y[net] - 0.16, hi, bar_y[net] + 0.16)
                 via1(cell, riser, bar_y[net])
-                item.pin(riser, bar_y[net], net)
+                if join:
+                    joined.setdefault(net, []).append((riser, bar_y[net]))
+                else:
+                    item.pin(riser, bar_y[net], net)
         y = gate_y + nt * BAR + 0.2
+        if join and kind == "n":
+            # a p-tap strip under the row, so the PMOS row can follow closely
+            x_body, yc = joined[body][0][0], y_start - 0.695
+            x1, x2 = snap(min(taken + [0.0]) - 0.6), x_end + 0.6
+            rect(cell, TAP, x1, yc - 0.205, x2, yc + 0.205)
+            rect(cell, LI, x1 + 0.06, yc - 0.145, x2 - 0.06, yc + 0.145)
+            rect(cell, PSDM, x1 - 0.125, yc - 0.33, x2 + 0.125, yc + 0.33)
+            for k in range(int((x2 - x1 - 1.2) / 0.5) + 1):
+                square(cell, LICON, x1 + 0.6 + k * 0.5, yc, 0.17)
+            square(cell, MCON, x_body, yc, 0.17)
+            via1(cell, x_body, yc)
+            joined[body].append((x_body, yc))
+            y += 0.3
+        elif join:
+            # Each well covers its diffusion and an n-tap strip at its left end
+            # only, because a well on the boosted top plate loads it with
+            # 0.12 fF/um2. The strip is tied across the diffusion band on met1,
+            # which is clear of bars there.
+            for well, x1, x2, w in wells:
+                x_body, y_band, tx = joined[well][0][0], snap(y0 + w / 2), x1 - 0.655
+                rect(cell, TAP, tx - 0.205, y0, tx + 0.205, y0 + w)
+                rect(cell, NSDM, tx - 0.33, y0 - 0.125, x1 - 0.125, y0 + w + 0.125)
+                count = max(1, int((w - 0.12 + 0.17) / 0.34))
+                c0 = y0 + w / 2 - (count * 0.34 - 0.17) / 2
+                for n in range(count):
+                    rect(cell, LICON, tx - 0.085, c0 + n * 0.34, tx + 0.085, c0 + n * 0.34 + 0.17)
+                rect(cell, LI, tx - 0.125, c0 - 0.08, tx + 0.125, c0 + (count - 1) * 0.34 + 0.25)
+                square(cell, MCON, tx, y_band, 0.17)
+                rect(cell, M1, min(tx, x_body) - 0.16, y_band - 0.16, max(tx, x_body) + 0.16, y_band + 0.16)
+                via1(cell, x_body, y_band)
+                joined[well].append((x_body, y_band))
+                rect(cell, NWELL, tx - 0.505, y0 - 0.3, x2 + 0.3, y0 + w + 0.3)
+            y += 2.3
+    if join:
+        for net, places in joined.items():
+            x, y_top = places[0][0], max(py for _, py in places)
+            rect(cell, M2, x - 0.16, min(py for _, py in places), x + 0.16, y_top)
+            item.pin(x, y_top, net)
+        return item
     left = min(taken + [0.0]) - 0.3
     ring(item, kind, body, left - 1.5, -0.9, right + 0.9, y + 0.6, left - 0.9)
     return item
 
 
-def ring(item, kind, body, x1, y1, x2, y2, pin_x):
+def ring(item, kind, body, x1, y1, x2, y2, pin_x, pin=True):
     """Tap ring: p+ in the substrate round NMOS, n+ in the well round PMOS."""
     cell = item.cell
     w = 0.41
@@ -294,9 +363,11 @@ def ring(item, kind, body, x1, y1, x2, y2, pin_x):
     yc = y2 - w / 2
     square(cell, MCON, pin_x, yc, 0.17)
     via1(cell, pin_x, yc)
-    item.pin(pin_x, yc, body)
+    if pin:
+        item.pin(pin_x, yc, body)
     if kind == "p":
         rect(cell, NWELL, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
+    return yc
 
 
 # ---- Passive devices ---------------------------------------------------------
@@ -401,12 +472,12 @@ def block(name, rows, ports):
         x, placed = 0.0, []
         for item in items:
             box = item.cell.dbbox()
-            dx, dy = snap(x - box.left), snap(y - box.bottom)
+            dx, dy = snap(x - box.left), snap(y - box.bottom + item.lift)
             cell.insert(db.DCellInstArray(item.cell.cell_index(), db.DTrans(dx, dy)))
             placed += [(snap(px + dx), snap(py + dy), net) for px, py, net in item.pins]
             x += box.width() + GAP
         width = max(width, x)
-        row_top = max([py for _, py, _ in placed] + [y + item.cell.dbbox().height() for item in items])
+        row_top = max([py for _, py, _ in placed] + [y + item.lift + item.cell.dbbox().height() for item in items])
         counts = {}
         for _, _, net in placed:
             counts[net] = counts.get(net, 0) + 1
@@ -471,17 +542,35 @@ def block(name, rows, ports):
 
 
 # ---- Bootstrapped switch -----------------------------------------------------
+# One joined group: the NMOS row under the PMOS row of the same gates, in
+# signal order from the delay chain, which sits beside its MIM loads, to the
+# switch devices, whose PMOS share a well on the top plate. The delay loads
+# are about 2 fF, so the delay nets must stay that short too. The small items
+# are lifted to the channel, which keeps their risers short.
+BOOT_NMOS = ("xd1n xd1m xd2n xd2m xi1n xi2n xg1n xg2n xa2n xa1n xi3n xe1n xe2n xf1n xf2n "
+             "xgd xgc xwd xwc xbin xq2 xq1 xbn xxn1 xxn2")
+BOOT_PMOS = ("xd1p xd1q xd2p xd2q xi1p xi2p xg1p xg2p xa1p xa2p xi3p xe1p xe2p xf1p xf2p "
+             "xw xqp xxp xtg xtc")
+
+
 def tp_bootsw():
-    rows = {"n": [], "p_vdd": [], "p_top": []}
-    for name, kind, nets, w, length, nf in BOOT_MOS:
-        d, g, s, b = nets.split()
-        key = "n" if kind == "n" else "p_" + b
-        rows[key].append(device(kind, d, g, s, w, length, nf))
-    items = [group("bootsw_n", "n", "vss", [rows["n"]]),
-             group("bootsw_pvdd", "p", "vdd", [rows["p_vdd"]]),
-             group("bootsw_ptop", "p", "top", [rows["p_top"]])]
-    items += [mim(f"bootsw_c{k}", t, b, w, length) for k, (t, b, w, length) in enumerate(BOOT_CAPS)]
-    return block("tp_bootsw", [items], "vdd vss in out on")
+    mos = {name: (nets.split(), w, length, nf) for name, _, nets, w, length, nf in BOOT_MOS}
+    caps = {top: (top, bottom, w, length) for top, bottom, w, length in BOOT_CAPS}
+
+    def row(kind, names):
+        arrays = [device(kind, *mos[name][0][:3], *mos[name][1:]) for name in names.split()]
+        for name, a in zip(names.split(), arrays):
+            a["body"] = mos[name][0][3]
+        return arrays
+
+    core = group("bootsw_core", ["n", "p"], ["vss", "vdd"], [row("n", BOOT_NMOS), row("p", BOOT_PMOS)], join=True)
+    small = {top: mim(f"bootsw_c{top}", *caps[top]) for top in caps}
+    main = group("bootsw_main", "n", "vss", [row("n", "xmain")])
+    height = core.cell.dbbox().height()
+    for item in (small["n1"], small["n2"], small["on"], main):
+        item.lift = snap(height - item.cell.dbbox().height())
+    order = [small["n1"], small["n2"], core, small["on"], main, small["top"]]
+    return block("tp_bootsw", [order], "vdd vss in out on")
 
 
 # ---- First stage -------------------------------------------------------------
@@ -522,20 +611,25 @@ def tp_ota2():
 
 # ---- Common-mode feedback ----------------------------------------------------
 def tp_cmfb(bootsw):
-    items = mim_array("cmfb_csp", "outp", "sense", CMFB_CS)
-    items += mim_array("cmfb_crp", "ap", "bp", CMFB_CR)
-    items += mim_array("cmfb_crn", "an", "bn", CMFB_CR)
-    items += mim_array("cmfb_csn", "outn", "sense", CMFB_CS)
-    switches = [("ap", "outp"), ("bp", "sense"), ("an", "outn"), ("bn", "sense")]
-    items.append(group("cmfb_s2n", "n", "vssa", [[device("n", a, "p2", b, *CMFB_SW_N) for a, b in switches]]))
-    items.append(group("cmfb_s2p", "p", "vdda", [[device("p", a, "p2b", b, *CMFB_SW_P) for a, b in switches]]))
-    items.append(group("cmfb_sense", "p", "vdda", [[
+    # Each refresh plate sits between its own switches, and the sense node
+    # stays in one row, so none of them climbs a trunk.
+    def switch(nets):
+        return instance(bootsw, "vdda vssa " + nets)
+
+    pairs = [("ap", "outp"), ("bp", "sense"), ("an", "outn"), ("bn", "sense")]
+    row = mim_array("cmfb_crp", "ap", "bp", CMFB_CR)
+    row += [switch("vcm ap p1"), switch("vbcm bp p1")]
+    row += mim_array("cmfb_csp", "outp", "sense", CMFB_CS)
+    row.append(group("cmfb_s2n", "n", "vssa", [[device("n", a, "p2", b, *CMFB_SW_N) for a, b in pairs]]))
+    row.append(group("cmfb_s2p", "p", "vdda", [[device("p", a, "p2b", b, *CMFB_SW_P) for a, b in pairs]]))
+    row.append(group("cmfb_sense", "p", "vdda", [[
         device("p", "msd", "sense", "vdda", *CMFB_SENSE),
         device("p", "vtcm", "vbcp", "msd", *CMFB_CASC)]]))
-    items.append(group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]]))
-    switches = [instance(bootsw, "vdda vssa " + nets) for nets in (
-        "vcm ap p1", "vbcm bp p1", "vcm an p1", "vbcm bn p1", "vcm outp pre", "vcm outn pre", "vbcm sense pre")]
-    return block("tp_cmfb", [items + switches[:3], switches[3:]],
+    row.append(group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]]))
+    row += mim_array("cmfb_csn", "outn", "sense", CMFB_CS)
+    row += mim_array("cmfb_crn", "an", "bn", CMFB_CR)
+    row += [switch("vbcm sense pre"), switch("vcm an p1"), switch("vbcm bn p1")]
+    return block("tp_cmfb", [row, [switch("vcm outp pre"), switch("vcm outn pre")]],
                  "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp")
 
 
