@@ -221,7 +221,7 @@ def group(name, kind, body, rows, join=False):
         for k, a in enumerate(row):
             # a PMOS on another body starts a well of its own, 1.27 um from the last
             if k and a.get("body", body) != row[k - 1].get("body", body):
-                x += 2.35
+                x += 3.2
             pitch = a["l"] + SD
             nf = len(a["gates"])
             a["x"] = x
@@ -316,24 +316,25 @@ def group(name, kind, body, rows, join=False):
             joined[body].append((x_body, yc))
             y += 0.3
         elif join:
-            # Each well covers its diffusion and an n-tap strip at its left end
+            # Each well covers its diffusion and an n-tap strip at each end
             # only, because a well on the boosted top plate loads it with
-            # 0.12 fF/um2. The strip is tied across the diffusion band on met1,
-            # which is clear of bars there.
+            # 0.12 fF/um2. The strips are tied across the diffusion band on
+            # met1, which is clear of bars there.
             for well, x1, x2, w in wells:
-                x_body, y_band, tx = joined[well][0][0], snap(y0 + w / 2), x1 - 0.655
-                rect(cell, TAP, tx - 0.205, y0, tx + 0.205, y0 + w)
-                rect(cell, NSDM, tx - 0.33, y0 - 0.125, x1 - 0.125, y0 + w + 0.125)
+                x_body, y_band = joined[well][0][0], snap(y0 + w / 2)
                 count = max(1, int((w - 0.12 + 0.17) / 0.34))
                 c0 = y0 + w / 2 - (count * 0.34 - 0.17) / 2
-                for n in range(count):
-                    rect(cell, LICON, tx - 0.085, c0 + n * 0.34, tx + 0.085, c0 + n * 0.34 + 0.17)
-                rect(cell, LI, tx - 0.125, c0 - 0.08, tx + 0.125, c0 + (count - 1) * 0.34 + 0.25)
-                square(cell, MCON, tx, y_band, 0.17)
-                rect(cell, M1, min(tx, x_body) - 0.16, y_band - 0.16, max(tx, x_body) + 0.16, y_band + 0.16)
+                for tx, edge in ((x1 - 0.655, x1 - 0.125), (x2 + 0.655, x2 + 0.125)):
+                    rect(cell, TAP, tx - 0.205, y0, tx + 0.205, y0 + w)
+                    rect(cell, NSDM, edge, y0 - 0.125, tx + (0.33 if tx > edge else -0.33), y0 + w + 0.125)
+                    for n in range(count):
+                        rect(cell, LICON, tx - 0.085, c0 + n * 0.34, tx + 0.085, c0 + n * 0.34 + 0.17)
+                    rect(cell, LI, tx - 0.125, c0 - 0.08, tx + 0.125, c0 + (count - 1) * 0.34 + 0.25)
+                    square(cell, MCON, tx, y_band, 0.17)
+                    rect(cell, M1, min(tx, x_body) - 0.16, y_band - 0.16, max(tx, x_body) + 0.16, y_band + 0.16)
                 via1(cell, x_body, y_band)
                 joined[well].append((x_body, y_band))
-                rect(cell, NWELL, tx - 0.505, y0 - 0.3, x2 + 0.3, y0 + w + 0.3)
+                rect(cell, NWELL, x1 - 1.16, y0 - 0.3, x2 + 1.16, y0 + w + 0.3)
             y += 2.3
     if join:
         for net, places in joined.items():
