@@ -548,9 +548,9 @@ def block(name, rows, ports):
 # switch devices, whose PMOS share a well on the top plate. The delay loads
 # are about 2 fF, so the delay nets must stay that short too. The small items
 # are lifted to the channel, which keeps their risers short.
-BOOT_NMOS = ("xd1n xd1m xd2n xd2m xi1n xi2n xg1n xg2n xa2n xa1n xi3n xe1n xe2n xf1n xf2n "
+BOOT_NMOS = ("xi1n xi2n xg1n xg2n xd1n xd1m xd2n xd2m xa1n xa2n xi3n xe1n xe2n xf1n xf2n "
              "xgd xgc xwd xwc xbin xq2 xq1 xbn xxn1 xxn2")
-BOOT_PMOS = ("xd1p xd1q xd2p xd2q xi1p xi2p xg1p xg2p xa1p xa2p xi3p xe1p xe2p xf1p xf2p "
+BOOT_PMOS = ("xi1p xi2p xg1p xg2p xd1p xd1q xd2p xd2q xa2p xa1p xi3p xe1p xe2p xf1p xf2p "
              "xw xqp xxp xtg xtc")
 
 
@@ -568,7 +568,7 @@ def tp_bootsw():
     small = {top: mim(f"bootsw_c{top}", *caps[top]) for top in caps}
     main = group("bootsw_main", "n", "vss", [row("n", "xmain")])
     height = core.cell.dbbox().height()
-    for item in (small["n1"], small["n2"], small["on"], main):
+    for item in (small["n1"], small["n2"], small["on"], main, small["top"]):
         item.lift = snap(height - item.cell.dbbox().height())
     order = [small["n1"], small["n2"], core, small["on"], main, small["top"]]
     return block("tp_bootsw", [order], "vdd vss in out on")
