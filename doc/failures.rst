@@ -364,3 +364,62 @@ Attempt 3 meets every other row checked, but with almost nothing to spare.
 Power is at its limit and the full-mode noise is set by Cc, so any further
 gain in settling needs a cheaper slew or a larger feedback factor, not more
 current.
+
+1.13 Residue error of 74 mV at ss_cold from the drawn switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted core of commit ab8f8de, ``signoff sim signoff/towpath.toml
+residue_full --corner ss_cold --samples 0`` gave 74.0 mV against 3.5 mV (0.92
+mV with ``--schematic``), and the same at ss_hot gave 95.9 mV. ``signoff sim
+signoff/towpath.toml wake --corner ss_cold`` gave 26.1 mV against 1 mV. The
+ss_cold deck was rerun by hand with the phase-1 output short (xsho) saved. The
+short must bring outp and outn together within phase 1, because the difference
+left is sampled on Cf and appears in the next residue. Over the seven
+conversions its gate stood at 1.36 V from 2 ns after p1 rose, the delayed
+enable d rose 7.2 to 7.3 ns after p1 (the cell is sized for about 1.3 ns at
+ss), and the gate then reached only 1.74 to 1.86 V. The outputs were still 14
+to 86 mV apart when p1 fell. Every internal net of each drawn tp_bootsw
+carried 18 to 36 fF of wiring against 1 to 2 fF in the schematic, because the
+drawing put all NMOS of a switch in one group and the PMOS in two others, with
+met1 bars across each group and a met3 track across the whole cell for every
+net. The delay chain, whose MIM loads are about 2 fF, was therefore several
+times slower, and the well of the top-plate PMOS (about 96 um2 at 0.12 fF/um2)
+added about 12 fF to the boosted node.
+
+tp_bootsw was redrawn as one group, with the NMOS row under the PMOS row of
+the same gates in signal order. Every bar of a net shares one met2 riser
+inside the group, so a net leaves the group once. Each PMOS well covers only
+its diffusion and an n-tap at each end, and the small capacitors, the main
+switch and the bootstrap capacitor are lifted to the channel. In tp_cmfb the
+refresh capacitors sit beside their switches, the sense node stays in one row,
+and vtcm has a free track on each side.
+
+The wiring of the switch's nets in the extracted core (fF, every instance
+alike) changed as follows.
+
+=======  ======  =====  =======  ======  =====
+Net      Before  After  Net      Before  After
+=======  ======  =====  =======  ======  =====
+bot      36.1    22.5   n1       24.9    8.9
+gate     35.3    16.7   qg       23.2    5.4
+top      33.9    25.0   xg       22.7    3.9
+n2       32.1    9.0    dd       21.2    5.1
+db       30.1    9.6    late     20.5    5.9
+d        30.1    9.8    wpd      19.7    4.5
+wg       25.2    6.3    gdn      17.6    7.4
+=======  ======  =====  =======  ======  =====
+
+Of top and bot, 9.7 fF is the fringe between the MIM plates as drawn by the
+common MIM cell (8.9 fF before). The four CMFB refresh plates now carry 34 to
+41 fF (35 to 149 fF before), the sense node 78 fF (109) and vtcm 122 fF (224).
+The core is 104,440 um2 (114,020 before) with 3,959 fF of wiring (5,862
+before). ``signoff run signoff/tp_core.toml`` passes, with DRC and LVS clean,
+both faults caught and 89.0 to 89.9 dB of open-loop gain.
+
+On the redrawn core (commit a2f51f1) residue_full gives 1.04 mV at ss_cold and
+1.41 mV at ss_hot, and wake at ss_cold gives 0.07 mV (the commands above). The
+hand rerun at ss_cold shows the gate at 1.48 V within 1 ns, d rising 3.3 to
+3.5 ns after p1, the gate at 2.10 to 2.29 V by the end of phase 1 and the
+outputs within 0.5 mV of each other when p1 falls. The delay nets still carry
+6 to 10 fF and gate, top and bot 17 to 25 fF, so step 2 still starts about 2
+ns later than the cell is sized for.
