@@ -206,9 +206,11 @@ def group(name, kind, body, rows, join=False):
     S/D columns run down on li1 to met1 bars, one a net, and gates run up to
     bars above the row. Each bar rises on met2 from one of its contacts.
 
-    With join, kind and body are given for each row, each row gets a ring of
-    its own, and every bar of a net takes the riser of its first bar, so the
-    net is wired inside the group and leaves it once, from its top bar."""
+    With join, kind and body are given for each row (an array's own body key
+    starts a well of its own), and every bar of a net takes the riser of its
+    first bar, so the net is wired inside the group and leaves it once, from
+    its top bar. NMOS rows then get a p-tap strip below, PMOS wells an n-tap
+    strip at each end, and no ring is drawn."""
     item = Item(name)
     cell = item.cell
     kinds = kind if join else [kind] * len(rows)
@@ -283,13 +285,13 @@ def group(name, kind, body, rows, join=False):
             square(cell, LICON, cx, yt + 0.175, 0.17)
             rect(cell, LI, cx - 0.085, yt + 0.01, cx + 0.085, high_y[net] + 0.085)
             square(cell, MCON, cx, high_y[net], 0.17)
-        wells = []
+        segments = []
         for a in row:
-            if wells and wells[-1][0] == a.get("body", body) and wells[-1][2] + 0.45 == a["x"]:
-                wells[-1][2:] = [a["x1"], max(wells[-1][3], a["wf"])]
+            if segments and segments[-1][0] == a.get("body", body) and segments[-1][2] + 0.45 == a["x"]:
+                segments[-1][2:] = [a["x1"], max(segments[-1][3], a["wf"])]
             else:
-                wells.append([a.get("body", body), a["x"], a["x1"], a["wf"]])
-        for _, x1, x2, _ in wells:
+                segments.append([a.get("body", body), a["x"], a["x1"], a["wf"]])
+        for _, x1, x2, _ in segments:
             rect(cell, NSDM if kind == "n" else PSDM, x1 - 0.125, y0 - 0.125, x2 + 0.125, y0 + wmax + 0.125)
 
         # bars and their risers
@@ -320,7 +322,7 @@ def group(name, kind, body, rows, join=False):
             # only, because a well on the boosted top plate loads it with
             # 0.12 fF/um2. The strips are tied across the diffusion band on
             # met1, which is clear of bars there.
-            for well, x1, x2, w in wells:
+            for well, x1, x2, w in segments:
                 x_body, y_band = joined[well][0][0], snap(y0 + w / 2)
                 count = max(1, int((w - 0.12 + 0.17) / 0.34))
                 c0 = y0 + w / 2 - (count * 0.34 - 0.17) / 2
@@ -347,7 +349,7 @@ def group(name, kind, body, rows, join=False):
     return item
 
 
-def ring(item, kind, body, x1, y1, x2, y2, pin_x, pin=True):
+def ring(item, kind, body, x1, y1, x2, y2, pin_x):
     """Tap ring: p+ in the substrate round NMOS, n+ in the well round PMOS."""
     cell = item.cell
     w = 0.41
@@ -364,11 +366,9 @@ def ring(item, kind, body, x1, y1, x2, y2, pin_x, pin=True):
     yc = y2 - w / 2
     square(cell, MCON, pin_x, yc, 0.17)
     via1(cell, pin_x, yc)
-    if pin:
-        item.pin(pin_x, yc, body)
+    item.pin(pin_x, yc, body)
     if kind == "p":
         rect(cell, NWELL, x1 - 0.3, y1 - 0.3, x2 + 0.3, y2 + 0.3)
-    return yc
 
 
 # ---- Passive devices ---------------------------------------------------------
@@ -544,10 +544,10 @@ def block(name, rows, ports):
 
 # ---- Bootstrapped switch -----------------------------------------------------
 # One joined group: the NMOS row under the PMOS row of the same gates, in
-# signal order from the delay chain, which sits beside its MIM loads, to the
-# switch devices, whose PMOS share a well on the top plate. The delay loads
-# are about 2 fF, so the delay nets must stay that short too. The small items
-# are lifted to the channel, which keeps their risers short.
+# signal order from the control logic and the delay chain, next to its MIM
+# loads, to the switch devices, whose PMOS share a well on the top plate. The
+# delay loads are about 2 fF, so the delay nets must stay short too. The other
+# items are lifted to the channel, which keeps their risers short.
 BOOT_NMOS = ("xi1n xi2n xg1n xg2n xd1n xd1m xd2n xd2m xa1n xa2n xi3n xe1n xe2n xf1n xf2n "
              "xgd xgc xwd xwc xbin xq2 xq1 xbn xxn1 xxn2")
 BOOT_PMOS = ("xi1p xi2p xg1p xg2p xd1p xd1q xd2p xd2q xa2p xa1p xi3p xe1p xe2p xf1p xf2p "
@@ -612,7 +612,7 @@ def tp_ota2():
 
 # ---- Common-mode feedback ----------------------------------------------------
 def tp_cmfb(bootsw):
-    # Each refresh plate sits between its own switches, and the sense node
+    # The refresh plates sit beside their own switches and the sense node
     # stays in one row, so none of them climbs a trunk.
     def switch(nets):
         return instance(bootsw, "vdda vssa " + nets)
