@@ -400,26 +400,26 @@ alike) changed as follows.
 =======  ======  =====  =======  ======  =====
 Net      Before  After  Net      Before  After
 =======  ======  =====  =======  ======  =====
-bot      36.1    22.5   n1       24.9    8.9
-gate     35.3    16.7   qg       23.2    5.4
-top      33.9    25.0   xg       22.7    3.9
-n2       32.1    9.0    dd       21.2    5.1
-db       30.1    9.6    late     20.5    5.9
-d        30.1    9.8    wpd      19.7    4.5
-wg       25.2    6.3    gdn      17.6    7.4
+bot      36.1    23.3   n1       24.9    8.8
+gate     35.3    10.9   qg       23.2    4.6
+top      33.9    24.9   xg       22.7    3.4
+n2       32.1    8.8    dd       21.2    5.0
+db       30.1    7.4    late     20.5    5.8
+d        30.1    8.2    wpd      19.7    4.9
+wg       25.2    5.9    gdn      17.6    9.4
 =======  ======  =====  =======  ======  =====
 
-Of top and bot, 9.7 fF is the fringe between the MIM plates as drawn by the
+Of top and bot, 9.0 fF is the fringe between the MIM plates as drawn by the
 common MIM cell (8.9 fF before). The four CMFB refresh plates now carry 34 to
-41 fF (35 to 149 fF before), the sense node 78 fF (109) and vtcm 122 fF (224).
-The core is 104,440 um2 (114,020 before) with 3,959 fF of wiring (5,862
-before). ``signoff run signoff/tp_core.toml`` passes, with DRC and LVS clean,
-both faults caught and 89.0 to 89.9 dB of open-loop gain.
+41 fF (35 to 149 fF before), the sense node 77 fF (109) and vtcm 122 fF
+(224). The core is 103,920 um2 (114,020 before) with 3,917 fF of wiring
+(5,862 before). ``signoff run signoff/tp_core.toml`` passes, with DRC and LVS
+clean, both faults caught and 89.0 to 89.9 dB of open-loop gain.
 
-On the redrawn core (commit a2f51f1) residue_full gives 1.04 mV at ss_cold and
-1.41 mV at ss_hot, and wake at ss_cold gives 0.07 mV (the commands above). The
-hand rerun at ss_cold shows the gate at 1.48 V within 1 ns, d rising 3.3 to
-3.5 ns after p1, the gate at 2.10 to 2.29 V by the end of phase 1 and the
-outputs within 0.5 mV of each other when p1 falls. The delay nets still carry
-6 to 10 fF and gate, top and bot 17 to 25 fF, so step 2 still starts about 2
-ns later than the cell is sized for.
+On the redrawn core (commit b778a6f) residue_full gives 1.04 mV at ss_cold and
+1.45 mV at ss_hot, and wake at ss_cold gives 0.25 mV (the commands above). The
+hand rerun at ss_cold shows the gate at 1.51 V within 1 ns, d rising 3.1 to
+3.3 ns after p1, the gate at 2.17 to 2.27 V at the end of phase 1 and the
+outputs within 0.4 mV of each other when p1 falls. The delay nets still carry
+6 to 9 fF and top and bot about 24 fF, so step 2 still starts about 2 ns later
+than the cell is sized for.
