@@ -53,7 +53,7 @@ lholdn   hn      outn    1G
 * Each output sees the next stage's 300 fF and Cf in series with the four
 * unit capacitors (120 fF), as in phase 2.
 xcore    vdda 0 sump sumn outp outn outp outn vbn vbcn vbcp vbp vbn2 vbcm vcm
-+        p1 p1b p2 p2b pre preb tp_core
++        p1 p1b p2 p2b pre preb vdda tp_core
 xloadp   outp    0     sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xloadn   outn    0     sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcfp     outp    fbp   sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5

@@ -57,7 +57,7 @@ Rpreb  prebs   preb   50
 * ---- Stage -------------------------------------------------------------------
 xbias  vdda vssa iref lowp bias_pd vbn vbcn vbcp vbp vbn2 vbcm vcmi tp_bias
 xcore  vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 vbcm vcm
-+      p1 p1b p2 p2b pre preb tp_core
++      p1 p1b p2 p2b pre preb vdda tp_core
 
 * ---- Tian probes ---------------------------------------------------------------
 * Zero at DC and in .noise. The loop decks set their AC values.

@@ -19,7 +19,7 @@ xbias  vdda vssa iref lowp bias_pd vbn vbcn vbcp vbp vbn2 vbcm vcmi tp_bias
 xsc    vdda vssa inp inn refp refn vcm vcmi sump sumn outp outn p1 p1b p1e p1eb p2 p2b dlat
 +      dec_up0 dec_up1 dec_up2 dec_up3 dec_dn0 dec_dn1 dec_dn2 dec_dn3 tp_sc
 xcore  vdda vssa sump sumn outp outn outp outn vbn vbcn vbcp vbp vbn2 vbcm vcm
-+      p1 p1b p2 p2b pre preb tp_core
++      p1 p1b p2 p2b pre preb sw_en tp_core
 
 * ---- Estimated wire loads between blocks -----------------------------------------
 cw_sump  sump  vssa 3f

@@ -56,6 +56,10 @@ CMFB_SENSE   = mos("tp_cmfb", "xms")
 CMFB_CASC    = mos("tp_cmfb", "xmc")
 CMFB_DIODE   = mos("tp_cmfb", "xmd")
 
+CORE_TIE     = mos("tp_core", "xwkp")
+CORE_SINK_SW = mos("tp_core", "xwsp")
+CORE_SINK    = mos("tp_core", "xwip")
+
 # Bootstrapped switch: name, type, "drain gate source body", w, l, nf, and
 # capacitors as top plate, bottom plate, w, l
 BOOT = instances("tp_bootsw")
@@ -77,7 +81,7 @@ SLOT = 0.6         # met2 riser pitch
 TRACK = 0.8        # met3 track pitch
 GAP = 2.0          # between items of a row, over the n-well spacing
 
-CLOCKS = {"p1", "p1b", "p2", "p2b", "pre", "preb", "on"}
+CLOCKS = {"p1", "p1b", "p2", "p2b", "pre", "preb", "sw_en", "on"}
 QUIET = {"sense"}
 PAIRS = {"sump": "sumn", "inp_g": "inn_g", "n1p": "n1n", "n2p": "n2n", "o1p": "o1n", "mp": "mn",
          "drvp": "drvn", "outp": "outn", "ap": "an", "bp": "bn"}
@@ -545,6 +549,14 @@ def tp_core():
     ota1 = tp_ota1()
     ota2 = tp_ota2()
     cmfb = tp_cmfb(bootsw)
+    wake = group("core_wake", "p", "vdda", [[
+        device("p", "drvp", "sw_en", "o1p", *CORE_TIE),
+        device("p", "wsp", "sw_en", "o1p", *CORE_SINK_SW),
+        device("p", "wsn", "sw_en", "o1n", *CORE_SINK_SW),
+        device("p", "drvn", "sw_en", "o1n", *CORE_TIE)]])
+    sink = group("core_sink", "n", "vssa", [[
+        device("n", "wsp", "vbcn", "vssa", *CORE_SINK),
+        device("n", "wsn", "vbcn", "vssa", *CORE_SINK)]])
     # The first stage sits alone in the top row, so the summing nodes leave
     # straight up and run beside no clock or output track. The output stages
     # take a row of their own below it, which keeps the core near square.
@@ -553,12 +565,14 @@ def tp_core():
         instance(bootsw, "vdda vssa outp outn p1"),
     ], [
         instance(ota2, "vdda vssa o1p o1n drvp drvn vbn2"),
+        wake,
+        sink,
     ], [
         instance(bootsw, "vdda vssa o1p o1n p1"),
         instance(ota1, "vdda vssa sumn sump o1p o1n vbn vtcm vbcn vbcp vbp"),
     ]]
     return block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
-                 "vbcm vcm p1 p1b p2 p2b pre preb")
+                 "vbcm vcm p1 p1b p2 p2b pre preb sw_en")
 
 
 # ---- Main --------------------------------------------------------------------
