@@ -12,16 +12,18 @@ xota2  vdda vssa o1p o1n drvp drvn vbn2 tp_ota2
 xcmfb  vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp tp_cmfb
 
 * ---- wake-up ties ----------------------------------------------------------
-* Until sw_en first rises, each output stage is diode-connected and a sink
-* that outruns the first-stage load draws o1 down, so o1 and the output sit
-* well below vdda when the switches facing them first close. vbcn, the sink's
-* gate, is at 0 V in power-down.
+* Until sw_en first rises, each output stage is diode-connected and o1 is sunk
+* at twice the first-stage load current, mirrored from a load replica on vbp,
+* so o1 and the output stay well below vdda while the loads wake ahead of the
+* input pair. vbp is at vdda in power-down, so the sinks are off there.
 xwkp   drvp  sw_en o1p   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58                          ; output stage diode-connected
 xwkn   drvn  sw_en o1n   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xwsp   wsp   sw_en o1p   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xwsn   wsn   sw_en o1n   vdda sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xwip   wsp   vbcn  vssa  vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58                          ; about twice the first-stage load at every corner
-xwin   wsn   vbcn  vssa  vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwe    we    sw_en vdda  vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwr    wg    vbp   we    vdda sky130_fd_pr__pfet_01v8 w=9.6 l=0.5 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14                      ; a tenth of a load, 40 uA in full mode
+xwd    wg    wg    vssa  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwo    wg    sw_en vssa  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwip   o1p   wg    vssa  vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16                        ; 20x the replica, twice the load
+xwin   o1n   wg    vssa  vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * ---- phase-1 shorts ----------------------------------------------------------
 xsho   vdda vssa outp outn p1 tp_bootsw

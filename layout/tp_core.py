@@ -57,7 +57,10 @@ CMFB_CASC    = mos("tp_cmfb", "xmc")
 CMFB_DIODE   = mos("tp_cmfb", "xmd")
 
 CORE_TIE     = mos("tp_core", "xwkp")
-CORE_SINK_SW = mos("tp_core", "xwsp")
+CORE_WAKE_SW = mos("tp_core", "xwe")
+CORE_REPLICA = mos("tp_core", "xwr")
+CORE_DIODE   = mos("tp_core", "xwd")
+CORE_RESET   = mos("tp_core", "xwo")
 CORE_SINK    = mos("tp_core", "xwip")
 
 # Bootstrapped switch: name, type, "drain gate source body", w, l, nf, and
@@ -551,12 +554,14 @@ def tp_core():
     cmfb = tp_cmfb(bootsw)
     wake = group("core_wake", "p", "vdda", [[
         device("p", "drvp", "sw_en", "o1p", *CORE_TIE),
-        device("p", "wsp", "sw_en", "o1p", *CORE_SINK_SW),
-        device("p", "wsn", "sw_en", "o1n", *CORE_SINK_SW),
+        device("p", "we", "sw_en", "vdda", *CORE_WAKE_SW),
+        device("p", "wg", "vbp", "we", *CORE_REPLICA),
         device("p", "drvn", "sw_en", "o1n", *CORE_TIE)]])
     sink = group("core_sink", "n", "vssa", [[
-        device("n", "wsp", "vbcn", "vssa", *CORE_SINK),
-        device("n", "wsn", "vbcn", "vssa", *CORE_SINK)]])
+        device("n", "o1p", "wg", "vssa", *CORE_SINK),
+        device("n", "wg", "wg", "vssa", *CORE_DIODE),
+        device("n", "wg", "sw_en", "vssa", *CORE_RESET),
+        device("n", "o1n", "wg", "vssa", *CORE_SINK)]])
     # The first stage sits alone in the top row, so the summing nodes leave
     # straight up and run beside no clock or output track. The output stages
     # take a row of their own below it, which keeps the core near square.
