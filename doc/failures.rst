@@ -143,8 +143,12 @@ left). The same command then printed 1.0031 (1.906 V). In that run the
 precharge switch xprs pulls the CMFB sense node up from its power-down level
 of 0.26 V towards vbcm, 0.24 V in the first 0.1 ns, and through Cs pushes
 both outputs 5.7 mV above vdda while xsho is still open. That cause comes
-from the outputs resting at vdda in power-down and is not mended yet
-(see 1.6). The power-down current at ff_hot stayed at 0.32 uA.
+from the outputs resting at vdda in power-down. The power-down current at
+ff_hot stayed at 0.32 uA.
+
+The third attempt is the wake-up state of the core described in 1.6, with
+which no output rests at vdda. On 28edb11 the same command prints 0.9770 on
+the extracted core and 0.9611 with ``--schematic``.
 
 1.6 Outputs kicked above vdda at wake-up in low mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -171,10 +175,61 @@ a forward-biased junction at every wake-up in low mode.
 The cause lies in the power-down state of the amplifier core, not in
 tp_bias or tp_bootsw. The first-stage outputs float in power-down, and the
 summing nodes float until the first phase 1, so the outputs rest at vdda and
-are then moved by whatever the bias does at release. The core needs a held
-state from power-down until the first phase 1, with neither the outputs nor
-the first-stage outputs at a rail that an open switch faces, and that change
-belongs with tp_core and its layout. It is not made yet.
+are then moved by whatever the bias does at release.
+
+tp_core now takes sw_en, which is low in power-down and until the first
+rising clk edge after release, when the switches first run. While it is low,
+a PMOS from each output to its o1 diode-connects the output stage, and o1 is
+sunk at twice the first-stage load current. The sink is mirrored from a load
+replica on vbp, which is at vdda in power-down, so it draws nothing there and
+wakes with the loads. No device of the change conducts while sw_en is high.
+Two versions came first, each rerun by hand with the core's nodes saved:
+
+* The diode connection alone printed 1.0118 (schematic, 107b072). vbn2 was
+  at 0.49 V at the first phase 1, 100 ns after release, so the output loads
+  sank almost nothing, and the first-stage loads had lifted o1 and the
+  output together to vdda. At 401.3 ns Cf carried the rising summing nodes
+  onto the outputs, which reached 1.866 V with the gate of xsho at 19 mV.
+* A sink gated by vbcn printed 0.9997 (schematic). vbcn wakes after vbp, and
+  o1 and the outputs reached 1.7995 V at 369 ns before the sink took hold.
+
+With the replica sink (28edb11) the figures below were measured. Each row is
+``signoff sim signoff/towpath.toml BENCH --corner CORNER --samples 0`` on the
+extracted core, or with ``--schematic`` where the table says so. The figures
+before are from ab8f8de.
+
+==============================  ===========  =========  ============
+Bench, corner, figure           View         ab8f8de    28edb11
+==============================  ===========  =========  ============
+residue_full, ff_hot, stress    schematic    1.0023     0.9611
+residue_full, ff_hot, stress    extracted    1.034      0.9770
+residue_low, tt, stress         schematic    1.3219     0.9551
+residue_low, tt, stress         extracted    1.34       1.0429
+residue_low, ff_hot, stress     extracted    not run    0.9648
+pd, ff_hot, i_ua                extracted    0.32       0.3209
+==============================  ===========  =========  ============
+
+residue_low at tt is met on the schematic but not on the extracted core, where
+pre is slower. The hand rerun of the extracted deck at tt shows the wake-up
+state as intended at the first clk edge (o1 at 0.867 V and the outputs at
+1.315 V at 400 ns), but sw_en releases the ties within 0.5 ns, while pre takes
+about 3 ns to rise. The summing nodes, having shared their charge with vcmi,
+sit at 0.57 V and the input pair barely conducts, so the loads lift o1 by
+0.9 V towards its phase-1 level of 1.77 V. Cc carries the step onto the outputs.
+They pass vdda at 402.5 ns, as the precharge gates dip 65 mV below vssa on
+starting to close (1.877 V from the gate of xprn to outn), and peak at 2.067 V
+at 406 ns. The precharge switches and xsho are then still in their first step
+with the gate near 1.42 V, so nothing holds the outputs until the boost near
+410 ns. The ties must stay on until the precharge switches have closed, or o1
+must wake nearer its phase-1 level. Neither is done yet.
+
+The extracted figure before for residue_low is the one of the pending list
+(f9a0266). residue_full at tt on the extracted core gives 1.526 mV and
+4.0002 mW against 1.452 mV and 3.9982 mW on ab8f8de (3.8041 against 3.8033 mW on the
+schematic), so power_full now misses by 0.2 uW. The added devices carry no
+current while sw_en is high, and the cause of the 2 uW is not yet read from
+waveforms. On the same commit wake gives 175.26 ns and 0.385 mV at tt,
+wake_short_low 162.76 ns and 0.472 mV, and pd 0.0031 uA at tt.
 
 1.7 Compensation resistor refused by Magic DRC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
