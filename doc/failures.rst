@@ -225,9 +225,9 @@ must wake nearer its phase-1 level. Neither is done yet.
 
 The extracted figure before for residue_low is the one of the pending list
 (f9a0266). residue_full at tt on the extracted core gives 1.526 mV and
-4.0002 mW against 1.452 mV and 3.9982 mW on ab8f8de (3.8041 against 3.8033 mW on the
-schematic), so power_full now misses by 0.2 uW. The added devices carry no
-current while sw_en is high, and the cause of the 2 uW is not yet read from
+4.0002 mW against 1.452 mV and 3.9982 mW on ab8f8de (3.8041 against 3.8033 mW
+on the schematic), so power_full now misses by 0.2 uW. The added devices carry
+no current while sw_en is high, and the cause of the 2 uW is not yet read from
 waveforms. On the same commit wake gives 175.26 ns and 0.385 mV at tt,
 wake_short_low 162.76 ns and 0.472 mV, and pd 0.0031 uA at tt.
 
