@@ -221,7 +221,11 @@ starting to close (1.877 V from the gate of xprn to outn), and peak at 2.067 V
 at 406 ns. The precharge switches and xsho are then still in their first step
 with the gate near 1.42 V, so nothing holds the outputs until the boost near
 410 ns. The ties must stay on until the precharge switches have closed, or o1
-must wake nearer its phase-1 level. Neither is done yet.
+must wake nearer its phase-1 level. The same hand rerun with the gates of the
+ties, xwe and xwo fed from sw_en through an ideal 200 kohm and 50 fF, a test
+and not a design, printed 0.862, with outn peaking 6 mV above vdda at 411 ns,
+after the switches had closed. A delayed release drawn in the core is not done
+yet.
 
 The extracted figure before for residue_low is the one of the pending list
 (f9a0266). residue_full at tt on the extracted core gives 1.526 mV and
