@@ -185,13 +185,14 @@ replica on vbp, which is at vdda in power-down, so it draws nothing there and
 wakes with the loads. No device of the change conducts while sw_en is high.
 Two versions came first, each rerun by hand with the core's nodes saved:
 
-* The diode connection alone printed 1.0118 (schematic, 107b072). vbn2 was
-  at 0.49 V at the first phase 1, 100 ns after release, so the output loads
+* The diode connection alone printed 1.0118 (schematic). vbn2 was at
+  0.49 V at the first phase 1, 100 ns after release, so the output loads
   sank almost nothing, and the first-stage loads had lifted o1 and the
   output together to vdda. At 401.3 ns Cf carried the rising summing nodes
   onto the outputs, which reached 1.866 V with the gate of xsho at 19 mV.
-* A sink gated by vbcn printed 0.9997 (schematic). vbcn wakes after vbp, and
-  o1 and the outputs reached 1.7995 V at 369 ns before the sink took hold.
+* A sink gated by vbcn printed 0.9997 (schematic, 107b072). vbcn wakes after
+  vbp, and o1 and the outputs reached 1.7995 V at 369 ns before the sink
+  took hold.
 
 With the replica sink (28edb11) the figures below were measured. Each row is
 ``signoff sim signoff/towpath.toml BENCH --corner CORNER --samples 0`` on the
