@@ -25,7 +25,7 @@ CELLS = ROOT / "cells"
 STAGE = [
     ("xbias", "tp_bias", "vdda vssa iref lowp bias_pd vbn vbcn vbcp vbp vbn2 vbcm vcmi"),
     ("xcore", "tp_core", "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 vbcm vcm"
-                         " p1 p1b p2 p2b pre preb"),
+                         " p1 p1b p2 p2b pre preb vdda"),
     ("xsc", "tp_sc", "vdda vssa inp inn refp refn vcm vcmi sump sumn outp outn p1 p1b p1e p1eb"
                      " p2 p2b dlat dec_up0 dec_up1 dec_up2 dec_up3 dec_dn0 dec_dn1 dec_dn2 dec_dn3"),
 ]

@@ -12,7 +12,7 @@ Towpath-MDAC is the first x4 residue stage of a 10-bit pipeline ADC on SKY130,
 built from 1.8 V devices (nfet_01v8, pfet_01v8), MIM capacitors
 (cap_mim_m3_1) and high-resistance poly (res_high_po). A two-stage fully
 differential amplifier closes a gain-4 loop around four unit sampling
-capacitors Cu and one feedback capacitor Cf = Cu = 150 fF a side. In phase 1
+capacitors Cu and one feedback capacitor Cf = Cu = 200 fF a side. In phase 1
 the unit capacitors sample the input while the summing nodes sit at vcmi, and
 both the first-stage outputs and the outputs are shorted. In phase 2 each unit
 capacitor moves to refp, refn or vcm as the sub-ADC decision for it says, and
@@ -115,6 +115,15 @@ falling clk edge. The first rising edge after the release starts a count of
 three periods that holds phase 1 with the common-mode loop precharged. The
 precharge ends one period before ready rises.
 
+From power-down until that first rising edge (the sequencer's sw_en low),
+tp_core holds its own wake-up state: a PMOS from each output to its
+first-stage output ties each output stage as a diode, and a sink mirrored
+from a copy of the first-stage load pulls the first-stage outputs down at
+twice the load current. The outputs therefore rest near 1.3 V rather than at
+vdda, and no open switch faces a node kicked past a rail when the bias wakes.
+The sink draws nothing in power-down, because its reference sits on vbp, and
+nothing of the wake-up state conducts once sw_en is high.
+
 3.4 Mode changes
 ~~~~~~~~~~~~~~~~
 
@@ -211,15 +220,16 @@ below, with the reason for each beside its device in the cell.
        about 240 uA from the CMFB
    * - tp_ota2
      - PMOS common-source output stages, NMOS loads, Miller Rc-Cc
-     - 160/0.25 um PMOS at about 415 uA a side, NMOS loads 60/2 um,
-       Cc 1.5 pF (MIM), Rc about 390 Ohm (res_high_po)
+     - 240/0.25 um PMOS at about 600 uA a side, NMOS loads 90/2 um,
+       Cc 1.55 pF (MIM), Rc about 390 Ohm (res_high_po)
    * - tp_cmfb
      - switched-capacitor common-mode loop on the tail
      - Cs 60 fF, Cr 15 fF, sense PMOS with a cascode that power-down cuts,
        1:4 mirror into the tail
    * - tp_core
      - tp_ota1, tp_ota2, tp_cmfb and both phase-1 shorts
-     - output and first-stage shorts are bootstrapped
+     - output and first-stage shorts are bootstrapped; wake-up ties
+       8/0.18 um PMOS and a first-stage output sink on sw_en
    * - tp_bias
      - ratioed cascode bias from iref, mode /4, power-down clamps
      - 40 uA vbp, vbcp and vbcm branches and an 80 uA vcmi source, so every
@@ -231,7 +241,7 @@ below, with the reason for each beside its device in the cell.
    * - tp_sc
      - unit capacitors, Cf, sampling and reference switches, decision
        latches
-     - Cu = Cf = 150 fF MIM units, refp PMOS 26/0.15 um, refn NMOS 8/0.15 um
+     - Cu = Cf = 200 fF MIM units, refp PMOS 26/0.15 um, refn NMOS 8/0.15 um
    * - tp_clkgen
      - non-overlapping phases, early phase 1, latch clock
      - 72 transistors
@@ -366,9 +376,12 @@ that takes every device size from the cells, so a resized cell is redrawn by
 ``make layout``. The input pair is common-centroid over two rows,
 interdigitated ABBA with dummy fingers at both ends. The PMOS loads and both
 cascode pairs follow the same pattern. Cc and the CMFB sense capacitors are
-arrays of four MIM units, and every transistor group sits in its own guard
-ring. The groups are placed in rows with the wiring in met3 channels between
-them, and every port is labelled on metal in the top cell. The picture
+arrays of four MIM units, and every transistor group of the amplifier sits
+in its own guard ring. Each bootstrapped switch is one compact group, its
+NMOS row under the PMOS row of the same gates in signal order, so that every
+internal net is wired inside the group (design failures, section 1.13). The
+groups are placed in rows with the wiring in met3 channels between them, and
+every port is labelled on metal in the top cell. The picture
 doc/tp_core_layout.png is written from the drawing by ``make layout-png``.
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
