@@ -162,8 +162,12 @@ the specification was eased by any fix.
        ten mode and corner places.
      - high
      - Each charge-held capacitor is held by a source in series with 1 GH,
-       which is a short at DC and open from 1 kHz, with no iteration. The loop
-       and noise decks share the held circuit.
+       which is a short at DC and open from 1 kHz, with no iteration. Every
+       net of the stage starts the held .op at its transient value through a
+       pull that carries no current once its nodeset is released
+       (benches/gen_held_nodes.py), so Newton converges directly. The loop
+       and noise decks share the held circuit (design failures, section
+       1.11).
      - loop_full, loop_low, noise at every corner
    * - R6
      - Noise was 619 to 685 uV in full mode and 573 to 647 uV in low mode
@@ -179,10 +183,13 @@ the specification was eased by any fix.
      - medium
      - The vbcm clamp was taken out of power-down, and each bootstrapped
        switch couples its rising enable onto its gate (1.0091 to 1.0031 on
-       the schematic). The rest comes from the outputs resting at vdda in
-       power-down and is open (Towpath-MDAC design failures, sections 1.5 and
-       1.6).
-     - residue_full at ff_hot (boot_stress), pending
+       the schematic). tp_core holds a wake-up state until the switches
+       first run: each output stage tied as a diode and the first-stage
+       outputs sunk, so the outputs no longer rest at vdda (Towpath-MDAC
+       design failures, sections 1.5 and 1.6). The low-power wake-up still
+       lifts the outputs over vdda on the extracted core and is pending.
+     - residue_full at ff_hot (boot_stress), residue_low (boot_vmax_rel),
+       pending
    * - R8
      - The plan put the first-stage outputs near 0.8 V at ss_cold, but the
        output PMOS needs about 1.15 V of gate drive there.
