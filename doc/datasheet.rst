@@ -254,10 +254,10 @@ below, with the reason for each beside its device in the cell.
 
 The table below gives each device group's integrated output noise in the held
 phase 2 at k = 0, from ``signoff sim signoff/towpath.toml noise --corner
-ss_hot`` (85 C), for the first cut (commit 4afe4d5) and for the present
-sizes. Groups add as squares. The switches are the main devices of the
-bootstrapped switches, and the CMFB group holds its sense devices and phase-2
-gates.
+ss_hot --schematic`` (85 C), for the first cut (commit 4afe4d5) and for the
+present sizes (commit f2e9414). Groups add as squares. The switches are the
+main devices of the bootstrapped switches, and the CMFB group holds its sense
+devices and phase-2 gates.
 
 .. list-table::
    :header-rows: 1
@@ -269,23 +269,23 @@ gates.
    * - input pair
      - 473 uV
      - 453 uV
-     - 327 uV
+     - 337 uV
    * - PMOS loads
      - 205 uV
      - 219 uV
-     - 138 uV
+     - 135 uV
    * - cascodes
      - 66 uV
      - 34 uV
-     - 50 uV
+     - 49 uV
    * - output stages
      - 274 uV
      - 244 uV
-     - 198 uV
+     - 204 uV
    * - Rc
      - 149 uV
      - 100 uV
-     - 129 uV
+     - 131 uV
    * - CMFB
      - 13 uV
      - 17 uV
@@ -293,26 +293,29 @@ gates.
    * - switches
      - 82 uV
      - 48 uV
-     - 67 uV
+     - 80 uV
    * - tail and the rest
      - 3 uV
      - 2 uV
-     - 2 uV
+     - 3 uV
    * - total
      - 612 uV
      - 571 uV
-     - 435 uV
+     - 447 uV
 
-With the present sizes the low-power mode gives 437 uV at ss_hot. The worst
-corner is ff_hot, at 490 uV in full mode and 495 uV in low-power mode, with
-the input pair at 377 and 379 uV.
+With the present sizes the low-power mode gives 412 uV at ss_hot on the
+schematic. The figures of the sign-off run, on the extracted core, are in
+section 4.
 
 The input pair's noise is about 40 % flicker and 60 % thermal at ss_hot. In a
 Miller stage the output noise does not fall as 1/Cc when gm1 rises with Cc,
 because Rc lifts the first stage's gain above the loop bandwidth to about
 gm1 Rc. Rc was therefore shortened to about 1/gm2 when Cc went to 1.5 pF and
 the first-stage current was doubled, and the output loads were lengthened to
-halve their gm.
+halve their gm. Cu and Cf were then raised to 200 fF, which raises the
+feedback factor F; the output noise goes as 1/(F Cc) and the settling time
+constant as Cc/(F gm1), so Cc came down to 1.55 pF and both gained (design
+failures, section 1.12).
 
 5.2 Headroom of the first stage at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
