@@ -10,29 +10,22 @@ A drawn cell is simulated as its flat extracted netlist, where the net x1.n
 of the schematic is named x1_n, and signoff renames no probe below xdut. Each
 probed net inside a drawn cell gets a 0 V source to its other name, so the
 probes hold in both views."""
-import re
 import sys
 import tomllib
 from pathlib import Path
 
+import cell_reader
+
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
 CONFIG = tomllib.loads((ROOT / "signoff" / "towpath.toml").read_text())
 DRAWN = {cell["name"] for cell in CONFIG.get("cell", []) if cell.get("layout")}
 
 
 def subcircuits():
-    found = {}
-    for path in sorted(CELLS.glob("*.spice")):
-        text = re.sub(r"\n\+", " ", path.read_text())
-        for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
-            instances = []
-            for line in body.split("\n"):
-                words = line.split(";")[0].split()
-                if words and words[0][0].lower() == "x" and "=" not in words[-1]:
-                    instances.append((words[0].lower(), words[1:-1], words[-1].lower()))
-            found[name.lower()] = (ports.split(), instances)
-    return found
+    """Instances of the cells' own subcircuits: those written with no parameters."""
+    return {cell: (ports, [(name.lower(), nets, model.lower()) for name, nets, model, params in elements
+                           if model and name[0].lower() == "x" and not params])
+            for cell, (ports, elements) in cell_reader.subcircuits().items()}
 
 
 def walk(cells, cell, path, nets, pairs, drawn):

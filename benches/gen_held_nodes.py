@@ -14,12 +14,11 @@ the kit's unused models do not parse, so the pulls are switched by their
 resistance (held_r) instead. signoff renames the nets inside a drawn cell
 (xcore.xota1.tail becomes xcore.xota1_tail), so the one list serves both
 views. Nets driven by a source of the bench are left out."""
-import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
+import cell_reader
+
 
 # Top-level instances of held.inc, as (name, cell, connections)
 STAGE = [
@@ -43,20 +42,10 @@ START = {"outp": 0.9, "outn": 0.9, "drvp": 0.9, "drvn": 0.9, "sump": 1, "sumn": 
 
 def subcircuits():
     found = {}
-    for path in sorted(CELLS.glob("*.spice")):
-        text = re.sub(r"\n\+", " ", path.read_text())
-        for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)\s+([^\n]*)\n(.*?)^\.ends", text):
-            elements = []
-            for line in body.split("\n"):
-                words = [word for word in line.split(";")[0].split() if "=" not in word]
-                if not words or words[0][0] in "*.":
-                    continue
-                kind = words[0][0].lower()
-                if kind == "x":
-                    elements.append((words[0].lower(), [w.lower() for w in words[1:-1]], words[-1].lower()))
-                elif kind in "rcl":
-                    elements.append((words[0].lower(), [w.lower() for w in words[1:3]], None))
-            found[name.lower()] = ([port.lower() for port in ports.split()], elements)
+    for cell, (ports, elements) in cell_reader.subcircuits().items():
+        found[cell] = ([port.lower() for port in ports],
+                       [(name.lower(), [net.lower() for net in nets], model.lower() if model else None)
+                        for name, nets, model, _ in elements])
     return found
 
 
