@@ -264,11 +264,14 @@ B1p    xcore.o1p 0    i = v(aid)*10m*max(0, v(xcore.o1p) - {vdd} + 0.35)
 B1n    xcore.o1n 0    i = v(aid)*10m*max(0, v(xcore.o1n) - {vdd} + 0.35)
 * Btp and Btn lift the summing nodes only while the tail node is below 0.1 V,
 * which no working point reaches (0.12 V and more over the corners). They act
-* in the transient's first .op and in every held .op, where a Newton start
-* that fails falls back to gmin stepping, and that, with the holds closed,
-* can end in the state with the input pair cut off. They carry no current at
-* a held point that matches the transient, which meas/held.inc checks.
-Vlift  lift    0      dc 1 pwl(0 0 1n 0)
+* in the transient's first .op and, while held_lift is 1, in a held .op, where
+* a Newton start that fails falls back to gmin stepping, and that, with the
+* holds closed, can end in the state with the input pair cut off. They carry
+* no current at a held point that matches the transient, which meas/held.inc
+* checks. The loop decks try each held .op without them first, because their
+* kink can also stop a Newton start that would converge.
+.param held_lift = 1
+Vlift  lift    0      dc {held_lift} pwl(0 0 1n 0)
 Btp    0       sump   i = v(lift)*10m*max(0, 0.1 - v(xcore.xota1.tail))
 Btn    0       sumn   i = v(lift)*10m*max(0, 0.1 - v(xcore.xota1.tail))
 .option gmin=1e-14 itl1=1000

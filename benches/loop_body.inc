@@ -56,6 +56,7 @@ foreach k 1 0 -1
   if $k = -1
     set held_at = $at_m1
   end
+  alterparam held_lift = 0
 .include held_start.inc
   alter vp2 dc = $vd
   alter vp2b dc = 0
@@ -64,6 +65,19 @@ foreach k 1 0 -1
   alter vkup dc = $&heldkup
   alter vkdn dc = $&heldkdn
 .include meas/held.inc
+* A refused point is tried once more with the summing-node lift (held.inc).
+  if $held_ok < 0.5
+    echo "held k $k: tried again with the summing-node lift"
+    alterparam held_lift = 1
+.include held_start.inc
+    alter vp2 dc = $vd
+    alter vp2b dc = 0
+    let heldkup = {$held_tran}.v(kup)[$held_at]
+    let heldkdn = {$held_tran}.v(kdn)[$held_at]
+    alter vkup dc = $&heldkup
+    alter vkdn dc = $&heldkdn
+.include meas/held.inc
+  end
   if $held_ok < 0.5
     set failed = 1
   end

@@ -437,6 +437,33 @@ The runs at the cold corners and loop_low at ff_hot still take longer than
 at ff_cold took 3269 Newton iterations, 1000 of them in the direct attempt
 (itl1) and the rest in dynamic gmin stepping. That .op is not mended yet.
 
+With the later design (Cu 200 fF, the compact switch drawing and the core's
+wake-up devices, commit 109342d) the CI run (``.ci/run`` on a clean clone)
+refused held points of loop_full at ss_cold, ss_hot and ff_cold, of loop_low
+at ss_cold and ff_cold, and of noise at ff_hot and ff_cold. Each refused
+point had needed gmin stepping, and the run printed it with the tail node
+near 0 V (1e-7 to 3e-5 V) against 0.12 to 0.16 V in the transient, so the
+stepped .op had ended in the state with the input pair cut off. The
+summing-node lift of the transient's first .op (acting only while the tail
+node is below 0.1 V) now also acts in every held .op (commit 47def17). With
+it, ``signoff sim signoff/towpath.toml loop_full loop_low noise`` gave every
+noise point (414.4 to 454.3 uV and 392.9 to 437.6 uV) and the loop rows at
+ss_cold, ss_hot and ff_hot in both modes and at tt in low-power mode.
+loop_full at ff_cold still refuses its k = 0 point: the .op failed Newton,
+gmin and source stepping and its transient .op ended 0.61 V from the
+transient, with a closed switch's gate 2.46 V off. loop_full at tt and
+loop_low at ff_cold also fell back to the transient .op at k = 0 in that run
+(it had held at tt in the CI run without the lift), so the lift can also
+turn a Newton start that converged into one that does not. The loop decks
+now try each held .op without the lift first and once more with it when the
+point is refused; the noise deck keeps the lift on, as in the run above. In
+``signoff sim signoff/towpath.toml loop_full loop_low`` on that change,
+ss_cold, ss_hot and ff_hot print in both modes, while loop_full at tt and
+ff_cold refused their k = 0 points without the lift (0.90 and 0.89 V from
+the transient) and fell back to the transient .op with it. The held point's
+Newton start therefore still fails at some places, and the cause has not been
+read from waveforms yet; the loop rows stay pending.
+
 1.12 Full-mode settling of 24.75 ns at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
