@@ -136,11 +136,15 @@ mode already high takes one period more than in full mode.
 4. Characteristics
 ------------------
 
-The characteristics below come from the signoff run of commit f9a0266 made by
+The characteristics below come from the signoff run of commit 109342d made by
 .ci/run on a clean clone, 2026-12-25, at the corners of section 6, with
-tp_core simulated from its extracted layout. Each is the worst over the
-corners where it was measured. Rows that are not met yet are marked, and are
-listed in signoff/pending.
+tp_core simulated from its extracted layout, except the loop and noise rows.
+That run refused held operating points of the loop and noise decks at some
+corners; the noise row comes from ``signoff sim signoff/towpath.toml noise``
+on commit 47def17 and the loop row from ``signoff sim signoff/towpath.toml
+loop_full loop_low`` on commit 5fe06bd. Each is the worst over the corners
+where it was measured. Rows that are not met yet are marked, and are listed
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -152,27 +156,30 @@ listed in signoff/pending.
    * - Residue error, offset removed
      - full mode, 20 MS/s, tt
      - 3.5 mV
-     - 1.45 mV
+     - 0.57 mV
    * - Residue error, offset removed
      - every corner
      - 3.5 mV
-     - 1.45 mV at tt and ff; 74.0 and 95.9 mV at ss_cold and ss_hot (unmet)
+     - 0.88 mV at ss_hot
    * - Residue error, 8 mismatch samples
      - tt and ss_cold
      - 3.5 mV
-     - 3.74 mV at tt, 138.3 mV at ss_cold (unmet)
+     - 2.29 mV at tt
    * - 1 mV settling after a 1.6 V step
      - full mode
      - 20 ns
-     - 19.75 ns at ss_cold; 22.57 ns at ss_hot (unmet)
+     - 19.65 ns at ss_hot
    * - 1 mV settling after a 1.6 V step
      - low-power mode
      - 80 ns
-     - 60.8 ns at ss_cold
+     - 59.4 ns at ss_cold
    * - Open-loop gain, gain error, phase margins
      - full / low-power mode
      - 66 dB, 0.3 %, 55 deg, 45 deg
-     - not measured / 82.7 dB, 0.049 %, 77.4 deg, 63.5 deg at ff_hot only
+     - 84.0 dB, 0.038 %, 87.3 deg, 61.1 deg at ss_cold, ss_hot and
+       ff_hot, not measured at tt and ff_cold / 81.4 dB, 0.050 %, 75.3 deg,
+       56.6 deg at tt, ss_cold, ss_hot and ff_hot, not measured at ff_cold
+       (held point refused)
    * - Power-down release to ready
      - full mode
      - 250 ns
@@ -180,19 +187,19 @@ listed in signoff/pending.
    * - First conversion after ready
      - 20 ns into phase 2
      - 1 mV
-     - 0.35 mV at tt and ff; 26.1 and 30.2 mV at ss_cold and ss_hot (unmet)
+     - 0.22 mV
    * - Integrated output noise, estimate from .noise
      - 85 C, full / low-power mode
      - 500 uV
-     - 461.6 / 441.0 uV
+     - 454.3 / 437.6 uV
    * - Supply power
      - full mode, tt
      - 4 mW
-     - 3.998 mW
+     - 3.876 mW
    * - Supply power
      - low-power mode, tt (stretch)
      - 0.6 mW
-     - 1.024 mW (unmet)
+     - 0.993 mW (unmet)
    * - Power-down supply current
      - ff_hot, reference excluded
      - 2 uA
@@ -200,7 +207,7 @@ listed in signoff/pending.
    * - Input-referred offset sigma
      - 30 mismatch samples, tt (stretch)
      - 3 mV
-     - 2.98 mV
+     - 2.57 mV
 
 5. Blocks
 ---------
@@ -388,7 +395,7 @@ every port is labelled on metal in the top cell. The picture
 doc/tp_core_layout.png is written from the drawing by ``make layout-png``.
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
-on commit f9a0266.
+in the CI run of commit 109342d.
 
 .. list-table::
    :header-rows: 1
@@ -398,13 +405,13 @@ on commit f9a0266.
    * - DRC, Magic (full rules) and KLayout (kit deck)
      - no violation in either
    * - LVS, netgen
-     - 483 devices and 21 ports match
+     - 491 devices and 22 ports match
    * - Area
-     - 114,020 um2
+     - 105,804 um2
    * - Extracted wiring capacitance
-     - 5,862 fF
+     - 4,028 fF
    * - Open-loop gain and unity-gain frequency, extracted, phase-2 load
-     - 89.0 to 89.9 dB and 733 to 861 MHz over tt, ss_cold and ff_hot
+     - 89.2 to 90.1 dB and 737 to 844 MHz over tt, ss_cold and ff_hot
 
 6. Verification
 ---------------

@@ -167,7 +167,8 @@ the specification was eased by any fix.
        pull that carries no current once its nodeset is released
        (benches/gen_held_nodes.py), so Newton converges directly. The loop
        and noise decks share the held circuit (design failures, section
-       1.11).
+       1.11). The held point is still refused at tt and ff_cold in the loop
+       decks, so the loop rows stay pending.
      - loop_full, loop_low, noise at every corner
    * - R6
      - Noise was 619 to 685 uV in full mode and 573 to 647 uV in low mode
@@ -209,7 +210,10 @@ the specification was eased by any fix.
        schematic alone.
      - medium
      - The held point without iteration, settle_low at 0.25 ns steps, and the
-       corner crossings as a make target outside CI.
+       corner crossings as a make target outside CI. The CI run of commit
+       109342d spent 3140 s on the towpath configuration's rows, most of it
+       in loop decks whose held .op falls back to a transient .op; the aim of
+       30 minutes is not met.
      - the CI run time in the README
    * - R11
      - The phase generator's operating point converged only by the transient

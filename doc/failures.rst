@@ -458,9 +458,12 @@ turn a Newton start that converged into one that does not. The loop decks
 now try each held .op without the lift first and once more with it when the
 point is refused; the noise deck keeps the lift on, as in the run above. In
 ``signoff sim signoff/towpath.toml loop_full loop_low`` on that change,
-ss_cold, ss_hot and ff_hot print in both modes, while loop_full at tt and
-ff_cold refused their k = 0 points without the lift (0.90 and 0.89 V from
-the transient) and fell back to the transient .op with it. The held point's
+ss_cold, ss_hot and ff_hot print in both modes and loop_low at tt prints
+after its k = 0 retry, while loop_full at tt and ff_cold and loop_low at
+ff_cold refused their k = 0 points without the lift (0.90, 0.89 and 0.97 V
+from the transient). With it, loop_full at ff_cold was refused again (0.61 V,
+a closed switch's gate 2.46 V off), and loop_full at tt and loop_low at
+ff_cold fell back to the transient .op. The held point's
 Newton start therefore still fails at some places, and the cause has not been
 read from waveforms yet; the loop rows stay pending.
 
