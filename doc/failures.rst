@@ -467,6 +467,14 @@ ff_cold fell back to the transient .op. The held point's
 Newton start therefore still fails at some places, and the cause has not been
 read from waveforms yet; the loop rows stay pending.
 
+In that run the transient .op of loop_full at tt (k = 0, with the lift)
+failed outright, and meas/held.inc still passed the point: with no .op plot
+every comparison line failed, left its maximum at 0 and printed 0 V. The
+check now counts the comparisons it makes and refuses a point where any is
+missing (tests/cases/meas_held_missing.sp, which the old check passed). No
+other run named above met this case: no other log holds a failed transient
+.op or a missing vector.
+
 1.12 Full-mode settling of 24.75 ns at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -30,28 +30,41 @@ op
 * ---- Checks against the transient -----------------------------------------------
 * A failed .op falls back to a transient plot; its vectors are then longer than
 * one point and the check refuses them.
+* heldn and heldg count the comparisons made. A vector missing from the .op
+* (a failed .op) or from the transient leaves its line undone, and the point
+* is then refused.
 let helddout = 0
+let heldn = 0
 let heldk = 0
 foreach held_node $held_watch
   let heldk = heldk + 1
   set held_ref = $held_refs[$&heldk]
   let held_tv = {$held_tran}.v($held_node)[$held_at] - {$held_tran}.v($held_ref)[$held_at]
   let helddout = max(helddout, abs(v($held_node) - v($held_ref) - held_tv))
+  let heldn = heldn + 1 + 0*abs(v($held_node) - v($held_ref) - held_tv)
 end
+let heldk_watch = heldk
 let helddgs = 0
+let heldg = 0
 let heldk = 0
 foreach held_node $held_gates
   let heldk = heldk + 1
   set held_ref = $held_srcs[$&heldk]
   let held_tv = {$held_tran}.v($held_node)[$held_at] - {$held_tran}.v($held_ref)[$held_at]
   let helddgs = max(helddgs, abs(v($held_node) - v($held_ref) - held_tv))
+  let heldg = heldg + 1 + 0*abs(v($held_node) - v($held_ref) - held_tv)
 end
+let heldk_gates = heldk
 let heldpass = 0
 if length(helddout) = 1
   if length(helddgs) = 1
     if helddout < 1m
       if helddgs < 20m
-        let heldpass = 1
+        if heldn = heldk_watch
+          if heldg = heldk_gates
+            let heldpass = 1
+          end
+        end
       end
     end
   end
