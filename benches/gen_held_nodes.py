@@ -14,20 +14,19 @@ the kit's unused models do not parse, so the pulls are switched by their
 resistance (held_r) instead. signoff renames the nets inside a drawn cell
 (xcore.xota1.tail becomes xcore.xota1_tail), so the one list serves both
 views. Nets driven by a source of the bench are left out."""
+import re
 import sys
 from pathlib import Path
 
 import cell_reader
 
 
-# Top-level instances of held.inc, as (name, cell, connections)
-STAGE = [
-    ("xbias", "tp_bias", "vdda vssa iref lowp bias_pd vbn vbcn vbcp vbp vbn2 vbcm vcmi"),
-    ("xcore", "tp_core", "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 vbcm vcm"
-                         " p1 p1b p2 p2b pre preb vdda"),
-    ("xsc", "tp_sc", "vdda vssa inp inn refp refn vcm vcmi sump sumn outp outn p1 p1b p1e p1eb"
-                     " p2 p2b dlat dec_up0 dec_up1 dec_up2 dec_up3 dec_dn0 dec_dn1 dec_dn2 dec_dn3"),
-]
+# Top-level instances of held.inc, as (name, cell, connections), read from
+# held.inc itself so that a port added there reaches the pulls.
+HELD = re.sub(r"\n\+", " ", Path(__file__).with_name("held.inc").read_text())
+STAGE = [(words[0], words[-1], " ".join(words[1:-1]))
+         for words in (line.split(";")[0].split() for line in HELD.splitlines())
+         if words and words[0] in ("xbias", "xcore", "xsc")]
 DRIVEN = {"0", "vdda", "vssa", "lowp", "bias_pd", "dlat"} | {f"dec_{side}{k}" for side in ("up", "dn") for k in range(4)}
 PER_LINE = 4
 
