@@ -56,19 +56,10 @@ foreach k 1 0 -1
   if $k = -1
     set held_at = $at_m1
   end
-  alterparam held_lift = 0
-.include held_start.inc
-  alter vp2 dc = $vd
-  alter vp2b dc = 0
-  let heldkup = {$held_tran}.v(kup)[$held_at]
-  let heldkdn = {$held_tran}.v(kdn)[$held_at]
-  alter vkup dc = $&heldkup
-  alter vkdn dc = $&heldkdn
-.include meas/held.inc
-* A refused point is tried once more with the summing-node lift (held.inc).
-  if $held_ok < 0.5
-    echo "held k $k: tried again with the summing-node lift"
-    alterparam held_lift = 1
+* Each point is tried without the summing-node lift, then once with it
+* (held.inc), if the first is refused.
+  foreach lift 0 1
+    alterparam held_lift = $lift
 .include held_start.inc
     alter vp2 dc = $vd
     alter vp2b dc = 0
@@ -77,6 +68,10 @@ foreach k 1 0 -1
     alter vkup dc = $&heldkup
     alter vkdn dc = $&heldkdn
 .include meas/held.inc
+    if $held_ok > 0.5
+      break
+    end
+    echo "held k $k: refused with held_lift $lift"
   end
   if $held_ok < 0.5
     set failed = 1
