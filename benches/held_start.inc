@@ -1,11 +1,13 @@
 * ==============================================================================
-* held_start.inc  start of a held .op from the transient
+* held_start.inc  pins of a held .op set to the transient
 * ==============================================================================
-* Control lines. Needs held_tran and held_at, as meas/held.inc does. The reset
-* drops every alter and the save list, so the deck sets its phase and decision
-* sources after this file and before meas/held.inc.
+* Control lines. Needs held_tran and held_at, as meas/held.inc does, and the
+* list held_nodes with a pin (Rnp, Lnp, Vnp and the parameter hn) for each
+* net, in that order. The reset drops every alter and the save list, so the
+* deck sets its phase and decision sources after this file and before
+* meas/held.inc.
 
-* ---- Every net at its transient value --------------------------------------------
+* ---- Every pin at its net's transient value --------------------------------------
 let heldk = 0
 foreach held_node $held_nodes
   let heldk = heldk + 1
@@ -15,5 +17,7 @@ end
 
 * ---- Held circuit ----------------------------------------------------------------
 alterparam held_r = 1
+alterparam held_l = 1G
+alterparam held_bleed = 1e15
 alterparam held_start = 1
 reset

@@ -41,7 +41,6 @@ foreach k 1 0 -1
 * ---- Held operating point --------------------------------------------------------
   set held_watch = ( $held_p2_watch )
   set held_refs = ( $held_p2_refs )
-  set held_use = ( $held_p2_k1 )
   set held_gates = ( $held_p2_gates_k1 )
   set held_srcs = ( $held_p2_srcs_k1 )
   if $k = 1
@@ -49,30 +48,20 @@ foreach k 1 0 -1
   end
   if $k = 0
     set held_at = $at_0
-    set held_use = ( $held_p2_k0 )
     set held_gates = ( $held_p2_gates_k0 )
     set held_srcs = ( $held_p2_srcs_k0 )
   end
   if $k = -1
     set held_at = $at_m1
   end
-* Each point is tried without the summing-node lift, then once with it
-* (held.inc), if the first is refused.
-  foreach lift 0 1
-    alterparam held_lift = $lift
 .include held_start.inc
-    alter vp2 dc = $vd
-    alter vp2b dc = 0
-    let heldkup = {$held_tran}.v(kup)[$held_at]
-    let heldkdn = {$held_tran}.v(kdn)[$held_at]
-    alter vkup dc = $&heldkup
-    alter vkdn dc = $&heldkdn
+  alter vp2 dc = $vd
+  alter vp2b dc = 0
+  let heldkup = {$held_tran}.v(kup)[$held_at]
+  let heldkdn = {$held_tran}.v(kdn)[$held_at]
+  alter vkup dc = $&heldkup
+  alter vkdn dc = $&heldkdn
 .include meas/held.inc
-    if $held_ok > 0.5
-      break
-    end
-    echo "held k $k: refused with held_lift $lift"
-  end
   if $held_ok < 0.5
     set failed = 1
   end

@@ -78,7 +78,9 @@ foreach lm 0 1
   alterparam lowmode = $lm
   alterparam tp1 = $&t1
   alterparam tpre = $&tpr
-  alterparam held_r = 1T
+  alterparam held_r = 1e15
+  alterparam held_l = 1n
+  alterparam held_bleed = 1G
   alterparam held_start = 0
   reset
   save $held_saves v(vdda) v(tk)
@@ -111,7 +113,6 @@ foreach lm 0 1
       alter vp1eb dc = 0
       alter vp2 dc = 0
       alter vp2b dc = $vd
-      set held_use = ( $held_p1 )
       set held_gates = ( $held_p1_gates )
       set held_srcs = ( $held_p1_srcs )
       set held_watch = ( $held_p1_watch )
@@ -123,7 +124,6 @@ foreach lm 0 1
       alter vp1eb dc = $vd
       alter vp2 dc = $vd
       alter vp2b dc = 0
-      set held_use = ( $held_p2_k0 )
       set held_gates = ( $held_p2_gates_k0 )
       set held_srcs = ( $held_p2_srcs_k0 )
       set held_watch = ( $held_p2_watch )

@@ -161,14 +161,14 @@ the specification was eased by any fix.
        moved a node by 1 V and the deck refused the operating point at six of
        ten mode and corner places.
      - high
-     - Each charge-held capacitor is held by a source in series with 1 GH,
-       which is a short at DC and open from 1 kHz, with no iteration. Every
-       net of the stage starts the held .op at its transient value through a
-       pull that carries no current once its nodeset is released
-       (benches/gen_held_nodes.py), so Newton converges directly. The loop
-       and noise decks share the held circuit (design failures, section
-       1.11). The held point is still refused at tt and ff_cold in the loop
-       decks, so the loop rows stay pending.
+     - The held .op is the transient's state: every net of the stage is
+       pinned at its transient voltage by a source in series with 1 ohm and
+       1 GH, a short at DC and above 6 Tohm from 1 kHz, so .ac and .noise
+       linearise the stage about that state with no iteration and no leakage
+       error. The check refuses a point that is not the transient's or where
+       the transient was still moving (design failures, section 1.11). The
+       loop and noise decks share the held circuit, and every loop row
+       prints at every corner in about 2 minutes a run.
      - loop_full, loop_low, noise at every corner
    * - R6
      - Noise was 619 to 685 uV in full mode and 573 to 647 uV in low mode

@@ -475,6 +475,48 @@ missing (tests/cases/meas_held_missing.sp, which the old check passed). No
 other run named above met this case: no other log holds a failed transient
 .op or a missing vector.
 
+The held point was then rebuilt as a small-signal analysis about the
+transient's state. Every net of the stage has a pin to ground, a resistor,
+a source and an inductor in series (benches/gen_held_nodes.py). In the
+transient the resistor is 1e15 ohm. Before a held .op, benches/held_start.inc
+sets each source to its net's transient voltage, each resistor to 1 ohm and
+each inductor to 1 GH, so the .op is the transient's state and Newton has
+nothing to find, while from 1 kHz up each pin is above 6 Tohm and noiseless.
+The capacitor holds, the nodeset pulls, the retry with the lift and the lift
+in the held .op are gone. Because the pins would also hold a state that is
+still moving, meas/held.inc now refuses a point where a watched node moved by
+1 mV or more in the 5 ns before it (tests/cases/meas_held_drift_*.sp).
+
+Two first versions failed, each seen in the run's log. With the inductor
+between the pin's resistor and its source, the transient's first .op had not
+ended after 5 minutes at tt, and the same deck with ngspice alone ended it
+in 24 s once the inductor was moved to the ground side. With the 1 Gohm
+paths across the charge-held capacitors and boosted gates removed, the same
+.op put the summing nodes at 68 V, and loop_full at tt ended its k = +1
+segment at -0.436 V instead of -0.8 V, still moving 5.1 mV in 5 ns, which
+the drift check refused. Those paths stay as bleeds in the transient and
+open to 1e15 ohm for a held .op.
+
+With the pins, ``signoff sim signoff/towpath.toml BENCH --corner CORNER`` on
+the extracted core printed every row at every corner. The table gives the
+worst over the three points of each run.
+
+=========  =======  =======  ======  ========  ========  =========  ========
+Bench      Corner   A0       GE      PM dm     PM cm     Drift      Run time
+                    (dB)     (%)     (deg)     (deg)     (mV)       (s)
+=========  =======  =======  ======  ========  ========  =========  ========
+loop_full  tt       86.63    0.0288  90.32     62.43     0.099      107
+loop_full  ss_cold  85.38    0.0327  93.61     63.01     0.351      137
+loop_full  ss_hot   84.01    0.0380  90.17     64.67     0.087      104
+loop_full  ff_cold  86.37    0.0308  90.40     61.27     0.133      175
+loop_full  ff_hot   85.20    0.0349  87.31     61.11     0.130      107
+loop_low   tt       84.02    0.0385  75.74     56.90     0.157      116
+loop_low   ss_cold  83.10    0.0420  76.81     59.04     0.138      145
+loop_low   ss_hot   81.44    0.0504  76.17     59.36     0.102      111
+loop_low   ff_cold  85.52    0.0335  75.81     55.00     0.093      157
+loop_low   ff_hot   83.49    0.0420  75.29     56.60     0.139      156
+=========  =======  =======  ======  ========  ========  =========  ========
+
 1.12 Full-mode settling of 24.75 ns at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -1,29 +1,32 @@
 held point, a gate 30 mV from the transient, over the 20 mV limit
 * expect: error
-v1 a 0 pwl(0 0.2 2n 0.2 3n 1.2)
+.param held_start = 0  held_r = 1e15  held_l = 1n  hn1 = 0  hn2 = 0
+v1 a 0 pwl(0 0.2 1n 0.2 1.1n 1.2)
 r1 a b 1k
 c1 b c 1p
 rleak c 0 1G
-rh1 b h1a 1G noisy=0
-lh1 h1a h1b 1G
-vh1 h1b c 0
+Rnp1 b np1a {held_r} noisy=0
+Vnp1 np1a np1b {hn1}
+Lnp1 np1b 0 {held_l}
+Rnp2 c np2a {held_r} noisy=0
+Vnp2 np2a np2b {hn2}
+Lnp2 np2b 0 {held_l}
 vssa vssa 0 0
 vg g 0 0.5
 .control
-tran 10p 10n
+tran 10p 20n
 set held_tran = $curplot
 let at = length(time) - 1
 set held_at = "$&at"
+set held_nodes = ( b c )
+.include ../../benches/held_start.inc
 alter v1 dc = 1.2
 alter vg dc = 0.47
-set held_top = ( b )
-set held_bot = ( c )
-set held_use = ( 1 )
+set held_window = 5e-9
 set held_watch = ( c )
 set held_refs = ( vssa )
 set held_gates = ( g )
 set held_srcs = ( vssa )
 .include ../../benches/meas/held.inc
-
 .endc
 .end

@@ -1,0 +1,38 @@
+held point, drifts of 0.3 mV and 0.8 mV in the last 5 ns, the larger watched second
+* expect: held_drift_mv = 0.8
+.param held_start = 0  held_r = 1e15  held_l = 1n  hn1 = 0  hn2 = 0  hn3 = 0
+v1 a 0 pwl(0 0.2 1n 0.2 101n 0.216)
+r1 a b 1k
+c1 b c 1p
+rleak c 0 1G
+v2 e 0 pwl(0 0.5 1n 0.5 101n 0.506)
+r2 e d 1k
+c2 d 0 1p
+Rnp1 b np1a {held_r} noisy=0
+Vnp1 np1a np1b {hn1}
+Lnp1 np1b 0 {held_l}
+Rnp2 c np2a {held_r} noisy=0
+Vnp2 np2a np2b {hn2}
+Lnp2 np2b 0 {held_l}
+Rnp3 d np3a {held_r} noisy=0
+Vnp3 np3a np3b {hn3}
+Lnp3 np3b 0 {held_l}
+vssa vssa 0 0
+vg g 0 0.5
+.control
+tran 10p 20n
+set held_tran = $curplot
+let at = length(time) - 1
+set held_at = "$&at"
+set held_nodes = ( b c d )
+.include ../../benches/held_start.inc
+alter v1 dc = 0.20304
+alter v2 dc = 0.50114
+set held_window = 5e-9
+set held_watch = ( d b )
+set held_refs = ( vssa vssa )
+set held_gates = (  )
+set held_srcs = (  )
+.include ../../benches/meas/held.inc
+.endc
+.end
