@@ -1,9 +1,10 @@
 * ==============================================================================
 * held_start.inc  pins of a held .op set to the transient
 * ==============================================================================
-* Control lines. Needs held_tran and held_at, as meas/held.inc does, and the
-* list held_nodes with a pin (Rnp, Lnp, Vnp and the parameter hn) for each
-* net, in that order. The reset drops every alter and the save list, so the
+* Control lines. Needs held_tran and held_at, as meas/held.inc does, the
+* list held_nodes with a pin (Rnp, Vnp, Lnp and the parameter hn) for each
+* net, in that order, and the parameters held_r, held_l, held_bleed and
+* held_start. The reset drops every alter and the save list, so the
 * deck sets its phase and decision sources after this file and before
 * meas/held.inc.
 

@@ -1,6 +1,6 @@
 held point, drifts of 0.8 mV and 0.3 mV in the last 5 ns, the larger watched first
 * expect: held_drift_mv = 0.8
-.param held_start = 0  held_r = 1e15  held_l = 1n  hn1 = 0  hn2 = 0  hn3 = 0
+.param held_start = 0  held_r = 1e15  held_l = 1n  held_bleed = 1G  hn1 = 0  hn2 = 0  hn3 = 0
 v1 a 0 pwl(0 0.2 1n 0.2 101n 0.216)
 r1 a b 1k
 c1 b c 1p

@@ -1,6 +1,6 @@
 held point, a pin list naming a node that does not exist
 * expect: error
-.param held_start = 0  held_r = 1e15  held_l = 1n  hn1 = 0  hn2 = 0
+.param held_start = 0  held_r = 1e15  held_l = 1n  held_bleed = 1G  hn1 = 0  hn2 = 0
 v1 a 0 pwl(0 0.2 1n 0.2 1.1n 1.2)
 r1 a b 1k
 c1 b c 1p

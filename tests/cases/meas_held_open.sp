@@ -1,6 +1,6 @@
 held point, the floating plate left without a pin, so leakage moves it to 0 V
 * expect: error
-.param held_start = 0  held_r = 1e15  held_l = 1n  hn1 = 0
+.param held_start = 0  held_r = 1e15  held_l = 1n  held_bleed = 1G  hn1 = 0
 v1 a 0 pwl(0 0.2 1n 0.2 1.1n 1.2)
 r1 a b 1k
 c1 b c 1p
