@@ -648,18 +648,35 @@ def tp_core():
     ota2 = tp_ota2()
     cmfb = tp_cmfb(bootsw)
     wake = group("core_wake", "p", "vdda", [[
-        device("p", "drvp", "sw_en", "o1p", *CORE_TIE),
-        device("p", "we", "sw_en", "vdda", *CORE_WAKE_SW),
+        device("p", "drvp", "sw_late", "o1p", *CORE_TIE),
+        device("p", "we", "sw_late", "vdda", *CORE_WAKE_SW),
         device("p", "wg", "vbp", "we", *CORE_REPLICA),
-        device("p", "drvn", "sw_en", "o1n", *CORE_TIE)]])
+        device("p", "drvn", "sw_late", "o1n", *CORE_TIE)]])
     sink = group("core_sink", "n", "vssa", [[
         device("n", "o1p", "wg", "vssa", *CORE_SINK),
         device("n", "wg", "wg", "vssa", *CORE_DIODE),
-        device("n", "wg", "sw_en", "vssa", *CORE_RESET),
+        device("n", "wg", "sw_late", "vssa", *CORE_RESET),
         device("n", "o1n", "wg", "vssa", *CORE_SINK)]])
-    # The first stage sits alone in the top row, so the summing nodes leave
-    # straight up and run beside no clock or output track. The output stages
-    # take a row of their own below it, which keeps the core near square.
+
+    # tie release
+    parts = instances("tp_core")
+    gates = [("sw_enb", "sw_en", "xdi1"), ("sw_nor", "sw_enb", "xdn2"),
+             ("sw_norb", "sw_nor", "xdi2"), ("sw_late", "sw_norb", "xdi3")]
+    release_n = group("core_release_n", "n", "vssa", [
+        [device("n", d, g, "vssa", *mos("tp_core", name + "n")) for d, g, name in gates]
+        + [device("n", "sw_nor", "sw_slowb", "vssa", *mos("tp_core", "xdn1n"))]])
+    release_p = group("core_release_p", "p", "vdda", [
+        [device("p", d, g, "vdda", *mos("tp_core", name + "p")) for d, g, name in gates if name != "xdn2"]
+        + [device("p", "sw_norm", "sw_slowb", "vdda", *mos("tp_core", "xdn1p")),
+           device("p", "sw_nor", "sw_enb", "sw_norm", *mos("tp_core", "xdn2p"))]])
+    release = [release_n, release_p]
+    release += [res_high_po(f"core_release_{name}", *parts[name][0][:2], parts[name][2]["l"]) for name in ("xdr1", "xdr2")]
+    release.append(mim("core_release_c", *parts["xdc"][0], parts["xdc"][2]["w"], parts["xdc"][2]["l"]))
+
+    # The first stage has the top row to itself but for the tie release at its
+    # right end, so the summing nodes leave straight up and run beside no clock
+    # or output track. The output stages take a row of their own below it,
+    # which keeps the core near square.
     items = [[
         instance(cmfb, "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp"),
         instance(bootsw, "vdda vssa outp outn p1"),
@@ -670,6 +687,7 @@ def tp_core():
     ], [
         instance(bootsw, "vdda vssa o1p o1n p1"),
         instance(ota1, "vdda vssa sumn sump o1p o1n vbn vtcm vbcn vbcp vbp"),
+        *release,
     ]]
     return block("tp_core", items, "vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 "
                  "vbcm vcm p1 p1b p2 p2b pre preb sw_en")
