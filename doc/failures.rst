@@ -236,6 +236,86 @@ no current while sw_en is high, and the cause of the 2 uW is not yet read from
 waveforms. On the same commit wake gives 175.26 ns and 0.385 mV at tt,
 wake_short_low 162.76 ns and 0.472 mV, and pd 0.0031 uA at tt.
 
+The fourth attempt holds the ties past the closing of the switches. On
+4c1ee53 the extracted core printed 1.2419 at ss_cold:
+
+::
+
+   signoff sim signoff/towpath.toml residue_low --corner ss_cold --samples 0
+
+The deck was rerun by hand to 600 ns with the core's nodes saved. sw_en rises
+at 400.5 ns and the ties let go at once. o1 rises from 0.60 to 1.65 V by
+408 ns and the outputs from 1.39 V to 2.22 V at 407 ns. At 404.2 ns the gate
+of xprn is still at -0.02 V with outn at 2.09 V, which is the figure. xsho
+takes its first step at 403 ns and is boosted at 407 ns, the precharge
+switches step at 405 ns and are boosted at 408 ns, and only then are the
+outputs pulled back to vcm. The ties must therefore hold for about 8 ns after
+sw_en at ss_cold, while phase 1 is held for three periods after sw_en
+(150 ns in full mode).
+
+tp_core now drives the gates of the ties, xwe and xwo from sw_late instead
+of sw_en (6ab691f). An inverter feeds sw_en through 12 kohm of res_high_po
+into a 1 pF MIM capacitor, and a NOR of the inverted sw_en and the slow node,
+squared by two inverters, gives sw_late. sw_late therefore rises well after
+sw_en and falls with it, so power-down still engages the ties at once. The
+added gates draw only leakage in operation and in power-down. A first
+version fed the RC straight from sw_en, and in a hand run its charging
+current held the sequencer's sw_en between 1.4 and 1.6 V for more than 40 ns
+at ss_cold, so the RC is buffered.
+
+Hand reruns of the extracted residue_low decks of 6ab691f give the times
+below, counted from sw_en at half supply. A switch counts as boosted when its
+gate passes 2.0 V (2.1 V at ff_hot), and the ties let go when sw_late passes
+half supply.
+
+=========  ============  =================  =============
+Corner     xsho boosted  precharge boosted  ties let go
+=========  ============  =================  =============
+ss_cold    5.4 ns        7.5 ns             20.2 ns
+tt         3.6 ns        4.8 ns             13.0 ns
+ff_hot     2.7 ns        3.9 ns             9.4 ns
+=========  ============  =================  =============
+
+Until the ties let go, the output stages drive the outputs against the closed
+precharge switches. The outputs sit between 1.2 and 1.6 V, and the bench's vcm
+source gives up to 1.6 mA at ss_cold (1.9 mA at tt, 2.3 mA at ff_hot). After
+the release the outputs settle to within 20 mV of vcm in 55 ns at ss_cold and
+10 ns at tt. A shorter RC would cut that overlap at a smaller margin at
+ff_hot. Nothing after sw_en sets the stress any more: the largest pair at
+ss_cold is now the gate of xsvn against sumn at 404 ns (0.864).
+
+The figures of 6ab691f below are from ``signoff sim signoff/towpath.toml
+BENCH --corner CORNER --samples 0`` on the extracted core. The figures before
+come from the pending list (f9a0266), from the command above on 4c1ee53, or
+from the README (CI run of 109342d), as the last column says.
+
+================================  ==========  ==========  ============
+Bench, corner, figure             Before      6ab691f     Before from
+================================  ==========  ==========  ============
+residue_low, ss_cold, stress      1.2419      0.9023      4c1ee53
+residue_low, ss_hot, stress       1.119       0.9642      f9a0266
+residue_low, tt, stress           1.044       0.9096      f9a0266
+residue_low, ff_hot, stress       0.978       0.9781      f9a0266
+residue_low, ss_cold, err_mv      0.705       0.7009      4c1ee53
+residue_low, ss_cold, p_mw        0.7593      0.7582      4c1ee53
+residue_low, tt, p_mw             0.993       0.9919      109342d
+residue_full, ff_hot, stress      0.979       0.9698      109342d
+residue_full, tt, err_mv          0.57        0.5781      109342d
+residue_full, tt, p_mw            3.876       3.8738      109342d
+pd, ff_hot, i_ua                  0.32        0.3223      109342d
+================================  ==========  ==========  ============
+
+The stress left at ss_hot, tt and ff_hot comes before the first clk edge, from
+xsh1 against o1n while vbp wakes (0.9642 at 369 ns at ss_hot, 0.9096 at
+363 ns at tt), and the change does not move it. On 6ab691f residue_low prints
+0.8356, 0.6556 and 1.7837 mV and 0.8444 and 1.2278 mW at ss_hot, tt and
+ff_hot (the power at ss_hot and ff_hot). At tt wake gives 175.26 ns and
+0.1195 mV, wake_short_low 162.76 ns and 0.0223 mV and wake_short_high
+187.76 ns and 0.0402 mV. At ss_cold they give 175.36 ns and 0.3492 mV,
+162.86 ns and 0.2357 mV, and 187.86 ns and 0.089 mV. mode_switch at tt gives
+1.1468 mV. ``signoff run signoff/tp_core.toml`` passes with 504 devices and
+22 ports matched and an area of 108,316 um2 (105,804 um2 before).
+
 1.7 Compensation resistor refused by Magic DRC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
