@@ -296,6 +296,7 @@ residue_low, ss_cold, stress      1.2419      0.9023      4c1ee53
 residue_low, ss_hot, stress       1.119       0.9642      f9a0266
 residue_low, tt, stress           1.044       0.9096      f9a0266
 residue_low, ff_hot, stress       0.978       0.9781      f9a0266
+residue_low, ff_cold, stress      0.988       0.8409      f9a0266
 residue_low, ss_cold, err_mv      0.705       0.7009      4c1ee53
 residue_low, ss_cold, p_mw        0.7593      0.7582      4c1ee53
 residue_low, tt, p_mw             0.993       0.9919      109342d
@@ -308,8 +309,8 @@ pd, ff_hot, i_ua                  0.32        0.3223      109342d
 The stress left at ss_hot, tt and ff_hot comes before the first clk edge, from
 xsh1 against o1n while vbp wakes (0.9642 at 369 ns at ss_hot, 0.9096 at
 363 ns at tt), and the change does not move it. On 6ab691f residue_low prints
-0.8356, 0.6556 and 1.7837 mV and 0.8444 and 1.2278 mW at ss_hot, tt and
-ff_hot (the power at ss_hot and ff_hot). At tt wake gives 175.26 ns and
+0.8356, 0.6556, 1.7837 and 1.5506 mV at ss_hot, tt, ff_hot and ff_cold,
+and 0.8444, 1.2278 and 1.123 mW at ss_hot, ff_hot and ff_cold. At tt wake gives 175.26 ns and
 0.1195 mV, wake_short_low 162.76 ns and 0.0223 mV and wake_short_high
 187.76 ns and 0.0402 mV. At ss_cold they give 175.36 ns and 0.3492 mV,
 162.86 ns and 0.2357 mV, and 187.86 ns and 0.089 mV. mode_switch at tt gives
