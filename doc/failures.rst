@@ -225,8 +225,8 @@ with the gate near 1.42 V, so nothing holds the outputs until the boost near
 must wake nearer its phase-1 level. The same hand rerun with the gates of the
 ties, xwe and xwo fed from sw_en through an ideal 200 kohm and 50 fF, a test
 and not a design, printed 0.862, with outn peaking 6 mV above vdda at 411 ns,
-after the switches had closed. A delayed release drawn in the core is not done
-yet.
+after the switches had closed. A delayed release drawn in the core was not
+done then.
 
 The extracted figure before for residue_low is the one of the pending list
 (f9a0266). residue_full at tt on the extracted core gives 1.526 mV and
@@ -307,15 +307,15 @@ pd, ff_hot, i_ua                  0.32        0.3223      109342d
 ================================  ==========  ==========  ============
 
 The stress left at ss_hot, tt and ff_hot comes before the first clk edge, from
-xsh1 against o1n while vbp wakes (0.9642 at 369 ns at ss_hot, 0.9096 at
-363 ns at tt), and the change does not move it. On 6ab691f residue_low prints
-0.8356, 0.6556, 1.7837 and 1.5506 mV at ss_hot, tt, ff_hot and ff_cold,
-and 0.8444, 1.2278 and 1.123 mW at ss_hot, ff_hot and ff_cold. At tt wake gives 175.26 ns and
-0.1195 mV, wake_short_low 162.76 ns and 0.0223 mV and wake_short_high
-187.76 ns and 0.0402 mV. At ss_cold they give 175.36 ns and 0.3492 mV,
-162.86 ns and 0.2357 mV, and 187.86 ns and 0.089 mV. mode_switch at tt gives
-1.1468 mV. ``signoff run signoff/tp_core.toml`` passes with 504 devices and
-22 ports matched and an area of 108,316 um2 (105,804 um2 before).
+xsh1 against o1n while vbp wakes (0.9642 at 369 ns at ss_hot, 0.9096 at 363 ns
+at tt), and the change does not move it. On 6ab691f residue_low prints 0.8356,
+0.6556, 1.7837 and 1.5506 mV at ss_hot, tt, ff_hot and ff_cold, and 0.8444,
+1.2278 and 1.123 mW at ss_hot, ff_hot and ff_cold. At tt wake gives 175.26 ns
+and 0.1195 mV, wake_short_low 162.76 ns and 0.0223 mV and wake_short_high
+187.76 ns and 0.0402 mV. At ss_cold they give 175.36 ns and 0.3492 mV, 162.86
+ns and 0.2357 mV, and 187.86 ns and 0.089 mV. mode_switch at tt gives 1.1468
+mV. ``signoff run signoff/tp_core.toml`` passes with 504 devices and 22 ports
+matched and an area of 108,316 um2 (105,804 um2 before).
 
 1.7 Compensation resistor refused by Magic DRC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
