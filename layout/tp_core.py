@@ -670,7 +670,7 @@ def tp_core():
         + [device("p", "sw_norm", "sw_slowb", "vdda", *mos("tp_core", "xdn1p")),
            device("p", "sw_nor", "sw_enb", "sw_norm", *mos("tp_core", "xdn2p"))]])
     release = [release_n, release_p]
-    release += [res_high_po(f"core_release_{name}", *parts[name][0][:2], parts[name][2]["l"]) for name in ("xdr1", "xdr2")]
+    release.append(res_high_po("core_release_r", *parts["xdr"][0][:2], parts["xdr"][2]["l"]))
     release.append(mim("core_release_c", *parts["xdc"][0], parts["xdc"][2]["w"], parts["xdc"][2]["l"]))
 
     # The first stage has the top row to itself but for the tie release at its
