@@ -25,7 +25,7 @@ xwo    wg    sw_late vssa  vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xwip   o1p   wg      vssa  vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16                      ; 20x the replica, twice the load
 xwin   o1n   wg      vssa  vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
-* ---- tie release ---------------------------------------------------------------
+* ---- tie release -----------------------------------------------------------
 * sw_late = sw_en and its RC-delayed copy, so the ties hold until the boosted
 * precharge switches and xsho have closed (8 ns after sw_en at ss_cold) and
 * engage again as soon as sw_en falls. The RC is buffered from sw_en, because

@@ -669,9 +669,9 @@ def tp_core():
         [device("p", d, g, "vdda", *mos("tp_core", name + "p")) for d, g, name in gates if name != "xdn2"]
         + [device("p", "sw_norm", "sw_slowb", "vdda", *mos("tp_core", "xdn1p")),
            device("p", "sw_nor", "sw_enb", "sw_norm", *mos("tp_core", "xdn2p"))]])
-    release = [release_n, release_p]
-    release.append(res_high_po("core_release_r", *parts["xdr"][0][:2], parts["xdr"][2]["l"]))
-    release.append(mim("core_release_c", *parts["xdc"][0], parts["xdc"][2]["w"], parts["xdc"][2]["l"]))
+    release = [release_n, release_p,
+               res_high_po("core_release_r", *parts["xdr"][0][:2], parts["xdr"][2]["l"]),
+               mim("core_release_c", *parts["xdc"][0], parts["xdc"][2]["w"], parts["xdc"][2]["l"])]
 
     # The first stage has the top row to itself but for the tie release at its
     # right end, so the summing nodes leave straight up and run beside no clock
