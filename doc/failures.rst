@@ -254,67 +254,74 @@ sw_en at ss_cold, while phase 1 is held for three periods after sw_en
 (150 ns in full mode).
 
 tp_core now drives the gates of the ties, xwe and xwo from sw_late instead
-of sw_en (6ab691f). An inverter feeds sw_en through 12 kohm of res_high_po
-into a 1 pF MIM capacitor, and a NOR of the inverted sw_en and the slow node,
-squared by two inverters, gives sw_late. sw_late therefore rises well after
-sw_en and falls with it, so power-down still engages the ties at once. The
-added gates draw only leakage in operation and in power-down. A first
-version fed the RC straight from sw_en, and in a hand run its charging
-current held the sequencer's sw_en between 1.4 and 1.6 V for more than 40 ns
-at ss_cold, so the RC is buffered.
+of sw_en. An inverter feeds sw_en through a res_high_po resistor into a 1 pF
+MIM capacitor, and a NOR of the inverted sw_en and the slow node, squared by
+two inverters, gives sw_late. sw_late therefore rises well after sw_en and
+falls with it, so power-down still engages the ties at once. The added gates
+draw only leakage in operation and in power-down. A first version fed the RC
+straight from sw_en, and in a hand run its charging current held the
+sequencer's sw_en between 1.4 and 1.6 V for more than 40 ns at ss_cold, so
+the RC is buffered.
 
-Hand reruns of the extracted residue_low decks of 6ab691f give the times
-below, counted from sw_en at half supply. A switch counts as boosted when its
-gate passes 2.0 V (2.1 V at ff_hot), and the ties let go when sw_late passes
-half supply.
+The resistor was first drawn at 12 kohm (6ab691f). Hand reruns of the
+extracted residue_low decks give the times below, counted from sw_en at half
+supply. A switch counts as boosted when its gate passes 2.0 V (2.1 V at
+ff_hot), and the ties let go when sw_late passes half supply. The 6 kohm
+column is the same deck with the resistor halved by hand, as two pieces of
+11 um where ceae5c3 draws one of 22 um.
 
-=========  ============  =================  =============
-Corner     xsho boosted  precharge boosted  ties let go
-=========  ============  =================  =============
-ss_cold    5.4 ns        7.5 ns             20.2 ns
-tt         3.6 ns        4.8 ns             13.0 ns
-ff_hot     2.7 ns        3.9 ns             9.4 ns
-=========  ============  =================  =============
+=========  ============  =================  ============  ===========
+Corner     xsho boosted  precharge boosted  Ties, 12 k    Ties, 6 k
+=========  ============  =================  ============  ===========
+ss_cold    5.4 ns        7.5 ns             20.2 ns       12.9 ns
+tt         3.6 ns        4.8 ns             13.0 ns       not run
+ff_hot     2.7 ns        3.9 ns             9.4 ns        6.1 ns
+=========  ============  =================  ============  ===========
 
 Until the ties let go, the output stages drive the outputs against the closed
-precharge switches. The outputs sit between 1.2 and 1.6 V, and the bench's vcm
-source gives up to 1.6 mA at ss_cold (1.9 mA at tt, 2.3 mA at ff_hot). After
-the release the outputs settle to within 20 mV of vcm in 55 ns at ss_cold and
-10 ns at tt. A shorter RC would cut that overlap at a smaller margin at
-ff_hot. Nothing after sw_en sets the stress any more: the largest pair at
-ss_cold is now the gate of xsvn against sumn at 404 ns (0.864).
+precharge switches. With 12 kohm the outputs sat between 1.2 and 1.6 V for
+13 ns at ss_cold, the bench's vcm source gave up to 1.6 mA (2.3 mA at
+ff_hot), and after the release the outputs took 55 ns at ss_cold to come
+within 20 mV of vcm. With 6 kohm they take 13 ns at ss_cold and 7 ns at
+ff_hot, and the release still comes 5.4 and 2.2 ns after the precharge boost,
+so the resistor was halved (ceae5c3). The ties no longer set the stress. In
+the first 600 ns the largest pair at ss_cold is the gate of xsvn against sumn
+at 404 ns (0.864 with 12 kohm, 0.873 with 6 kohm), and the whole run's 0.901
+is set later, in the conversions.
 
-The figures of 6ab691f below are from ``signoff sim signoff/towpath.toml
-BENCH --corner CORNER --samples 0`` on the extracted core. The figures before
-come from the pending list (f9a0266), from the command above on 4c1ee53, or
-from the README (CI run of 109342d), as the last column says.
+The figures below are from ``signoff sim signoff/towpath.toml BENCH --corner
+CORNER --samples 0`` on the extracted core of ceae5c3 (12 kohm on 6ab691f,
+where the table gives them). The figures before come from the pending list
+(f9a0266), from the command above on 4c1ee53, or from the README (CI run of
+109342d), as the last column says.
 
-================================  ==========  ==========  ============
-Bench, corner, figure             Before      6ab691f     Before from
-================================  ==========  ==========  ============
-residue_low, ss_cold, stress      1.2419      0.9023      4c1ee53
-residue_low, ss_hot, stress       1.119       0.9642      f9a0266
-residue_low, tt, stress           1.044       0.9096      f9a0266
-residue_low, ff_hot, stress       0.978       0.9781      f9a0266
-residue_low, ff_cold, stress      0.988       0.8409      f9a0266
-residue_low, ss_cold, err_mv      0.705       0.7009      4c1ee53
-residue_low, ss_cold, p_mw        0.7593      0.7582      4c1ee53
-residue_low, tt, p_mw             0.993       0.9919      109342d
-residue_full, ff_hot, stress      0.979       0.9698      109342d
-residue_full, tt, err_mv          0.57        0.5781      109342d
-residue_full, tt, p_mw            3.876       3.8738      109342d
-pd, ff_hot, i_ua                  0.32        0.3223      109342d
-================================  ==========  ==========  ============
+================================  ==========  ==========  ==========  =======
+Bench, corner, figure             Before      6ab691f     ceae5c3     Before
+                                                                      from
+================================  ==========  ==========  ==========  =======
+residue_low, ss_cold, stress      1.2419      0.9023      0.9011      4c1ee53
+residue_low, ss_hot, stress       1.119       0.9642      0.9642      f9a0266
+residue_low, tt, stress           1.044       0.9096      0.9095      f9a0266
+residue_low, ff_hot, stress       0.978       0.9781      0.9781      f9a0266
+residue_low, ff_cold, stress      0.988       0.8409      0.8397      f9a0266
+residue_low, ss_cold, err_mv      0.705       0.7009      0.7042      4c1ee53
+residue_low, ss_cold, p_mw        0.7593      0.7582      0.7587      4c1ee53
+residue_low, tt, p_mw             0.993       0.9919      0.9921      109342d
+residue_full, ff_hot, stress      0.979       0.9698      0.9698      109342d
+residue_full, tt, err_mv          0.57        0.5781      0.5649      109342d
+residue_full, tt, p_mw            3.876       3.8738      3.8743      109342d
+pd, ff_hot, i_ua                  0.32        0.3223      0.3223      109342d
+================================  ==========  ==========  ==========  =======
 
 The stress left at ss_hot, tt and ff_hot comes before the first clk edge, from
 xsh1 against o1n while vbp wakes (0.9642 at 369 ns at ss_hot, 0.9096 at 363 ns
-at tt), and the change does not move it. On 6ab691f residue_low prints 0.8356,
-0.6556, 1.7837 and 1.5506 mV at ss_hot, tt, ff_hot and ff_cold, and 0.8444,
-1.2278 and 1.123 mW at ss_hot, ff_hot and ff_cold. At tt wake gives 175.26 ns
-and 0.1195 mV, wake_short_low 162.76 ns and 0.0223 mV and wake_short_high
-187.76 ns and 0.0402 mV. At ss_cold they give 175.36 ns and 0.3492 mV, 162.86
-ns and 0.2357 mV, and 187.86 ns and 0.089 mV. mode_switch at tt gives 1.1468
-mV. ``signoff run signoff/tp_core.toml`` passes with 504 devices and 22 ports
+at tt), and the change does not move it. On ceae5c3 residue_low prints 0.8334,
+0.6695, 1.7711 and 1.3897 mV at ss_hot, tt, ff_hot and ff_cold, and 0.8444,
+1.2278 and 1.1231 mW at ss_hot, ff_hot and ff_cold. At tt wake gives 175.26 ns
+and 0.126 mV, wake_short_low 162.76 ns and 0.0218 mV and wake_short_high
+187.76 ns and 0.0352 mV. At ss_cold they give 175.36 ns and 0.3253 mV, 162.86
+ns and 0.2339 mV, and 187.86 ns and 0.0833 mV. mode_switch at tt gives 1.2238
+mV. ``signoff run signoff/tp_core.toml`` passes with 503 devices and 22 ports
 matched and an area of 108,316 um2 (105,804 um2 before).
 
 1.7 Compensation resistor refused by Magic DRC
