@@ -33,7 +33,7 @@ xwin   o1n   wg      vssa  vssa sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 a
 xdi1p  sw_enb   sw_en    vdda     vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdi1n  sw_enb   sw_en    vssa     vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    ; sinks 0.3 mA of RC current
 xdr    sw_enb   sw_slowb vssa          sky130_fd_pr__res_high_po_1p41 l=22                                                  ; 6 kohm, about as tall as the first stage
-xdc    sw_slowb vssa     sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                          ; 1 pF, releases 13 ns after sw_en at ss_cold and 6 ns at ff_hot
+xdc    sw_slowb vssa     sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4                                                          ; 1 pF, releases 12 ns after sw_en at ss_cold and 6 ns at ff_hot
 xdn1p  sw_norm  sw_slowb vdda     vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94            ; stacked pull-up, sw_slowb trips it at 0.4 V (ss_cold) to 0.7 V (ff_hot)
 xdn2p  sw_nor   sw_enb   sw_norm  vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xdn1n  sw_nor   sw_slowb vssa     vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -267,14 +267,14 @@ The resistor was first drawn at 12 kohm (6ab691f). Hand reruns of the
 extracted residue_low decks give the times below, counted from sw_en at half
 supply. A switch counts as boosted when its gate passes 2.0 V (2.1 V at
 ff_hot), and the ties let go when sw_late passes half supply. The 6 kohm
-column is the same deck with the resistor halved by hand, as two pieces of
-11 um where ceae5c3 draws one of 22 um.
+column is from the decks of ceae5c3 at ss_cold and tt, and at ff_hot from the
+12 kohm deck with the resistor halved by hand.
 
 =========  ============  =================  ============  ===========
 Corner     xsho boosted  precharge boosted  Ties, 12 k    Ties, 6 k
 =========  ============  =================  ============  ===========
-ss_cold    5.4 ns        7.5 ns             20.2 ns       12.9 ns
-tt         3.6 ns        4.8 ns             13.0 ns       not run
+ss_cold    5.4 ns        7.5 ns             20.2 ns       12.5 ns
+tt         3.6 ns        4.7 ns             13.0 ns       8.1 ns
 ff_hot     2.7 ns        3.9 ns             9.4 ns        6.1 ns
 =========  ============  =================  ============  ===========
 
@@ -282,8 +282,8 @@ Until the ties let go, the output stages drive the outputs against the closed
 precharge switches. With 12 kohm the outputs sat between 1.2 and 1.6 V for
 13 ns at ss_cold, the bench's vcm source gave up to 1.6 mA (2.3 mA at
 ff_hot), and after the release the outputs took 55 ns at ss_cold to come
-within 20 mV of vcm. With 6 kohm they take 13 ns at ss_cold and 7 ns at
-ff_hot, and the release still comes 5.4 and 2.2 ns after the precharge boost,
+within 20 mV of vcm. With 6 kohm they take 14 ns at ss_cold and 7 ns at
+ff_hot, and the release still comes 4.9 and 2.2 ns after the precharge boost,
 so the resistor was halved (ceae5c3). The ties no longer set the stress. In
 the first 600 ns the largest pair at ss_cold is the gate of xsvn against sumn
 at 404 ns (0.864 with 12 kohm, 0.873 with 6 kohm), and the whole run's 0.901
