@@ -115,14 +115,20 @@ falling clk edge. The first rising edge after the release starts a count of
 three periods that holds phase 1 with the common-mode loop precharged. The
 precharge ends one period before ready rises.
 
-From power-down until that first rising edge (the sequencer's sw_en low),
-tp_core holds its own wake-up state: a PMOS from each output to its
-first-stage output ties each output stage as a diode, and a sink mirrored
-from a copy of the first-stage load pulls the first-stage outputs down at
-twice the load current. The outputs therefore rest near 1.3 V rather than at
-vdda, and no open switch faces a node kicked past a rail when the bias wakes.
-The sink draws nothing in power-down, because its reference sits on vbp, and
-nothing of the wake-up state conducts once sw_en is high.
+From power-down until shortly after that first rising edge, tp_core holds
+its own wake-up state: a PMOS from each output to its first-stage output ties
+each output stage as a diode, and a sink mirrored from a copy of the
+first-stage load pulls the first-stage outputs down at twice the load
+current. The outputs therefore rest near 1.3 V rather than at vdda, and no
+open switch faces a node kicked past a rail when the bias wakes. The state is
+held by sw_late, the sequencer's sw_en delayed on its rise through 6 kohm and
+1 pF (about 12.5 ns at ss_cold and 8 ns at tt), so the boosted precharge
+switches and the output short close first. sw_late falls with sw_en. The sink
+draws nothing in power-down, because its reference sits on vbp, and nothing of
+the wake-up state conducts once sw_late is high. Until then the tied output
+stages drive the outputs against the closed precharge switches, which draws
+up to 1.6 mA (2.3 mA at ff_hot) from the vcm reference for those few
+nanoseconds of each wake-up.
 
 3.4 Mode changes
 ~~~~~~~~~~~~~~~~
