@@ -142,15 +142,11 @@ mode already high takes one period more than in full mode.
 4. Characteristics
 ------------------
 
-The characteristics below come from the signoff run of commit 109342d made by
-.ci/run on a clean clone, 2026-12-25, at the corners of section 6, with
-tp_core simulated from its extracted layout, except the loop and noise rows.
-That run refused held operating points of the loop and noise decks at some
-corners; the noise row comes from ``signoff sim signoff/towpath.toml noise``
-on commit 47def17 and the loop row from ``signoff sim signoff/towpath.toml
-loop_full loop_low`` on commit 5fe06bd. Each is the worst over the corners
-where it was measured. Rows that are not met yet are marked, and are listed
-in signoff/pending.
+The characteristics below come from the signoff run of commit d6369d9 made by
+.ci/run on a clean clone, 2026-12-26, at the corners of section 6, with
+tp_core simulated from its extracted layout. Each is the worst over the
+corners. Rows that are not met yet are marked, and are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -162,15 +158,15 @@ in signoff/pending.
    * - Residue error, offset removed
      - full mode, 20 MS/s, tt
      - 3.5 mV
-     - 0.57 mV
+     - 0.56 mV
    * - Residue error, offset removed
      - every corner
      - 3.5 mV
-     - 0.88 mV at ss_hot
+     - 0.91 mV at ss_hot
    * - Residue error, 8 mismatch samples
      - tt and ss_cold
      - 3.5 mV
-     - 2.29 mV at tt
+     - 2.32 mV at ss_cold
    * - 1 mV settling after a 1.6 V step
      - full mode
      - 20 ns
@@ -182,10 +178,8 @@ in signoff/pending.
    * - Open-loop gain, gain error, phase margins
      - full / low-power mode
      - 66 dB, 0.3 %, 55 deg, 45 deg
-     - 84.0 dB, 0.038 %, 87.3 deg, 61.1 deg at ss_cold, ss_hot and
-       ff_hot, not measured at tt and ff_cold / 81.4 dB, 0.050 %, 75.3 deg,
-       56.6 deg at tt, ss_cold, ss_hot and ff_hot, not measured at ff_cold
-       (held point refused)
+     - 84.0 dB, 0.038 %, 87.3 deg, 61.1 deg / 81.4 dB, 0.050 %, 75.2 deg,
+       54.9 deg
    * - Power-down release to ready
      - full mode
      - 250 ns
@@ -193,19 +187,19 @@ in signoff/pending.
    * - First conversion after ready
      - 20 ns into phase 2
      - 1 mV
-     - 0.22 mV
+     - 0.33 mV
    * - Integrated output noise, estimate from .noise
      - 85 C, full / low-power mode
      - 500 uV
-     - 454.3 / 437.6 uV
+     - 453.9 / 437.6 uV
    * - Supply power
      - full mode, tt
      - 4 mW
-     - 3.876 mW
+     - 3.874 mW
    * - Supply power
      - low-power mode, tt (stretch)
      - 0.6 mW
-     - 0.993 mW (unmet)
+     - 0.992 mW (unmet)
    * - Power-down supply current
      - ff_hot, reference excluded
      - 2 uA
@@ -213,7 +207,7 @@ in signoff/pending.
    * - Input-referred offset sigma
      - 30 mismatch samples, tt (stretch)
      - 3 mV
-     - 2.57 mV
+     - 2.51 mV
 
 5. Blocks
 ---------
@@ -401,7 +395,7 @@ every port is labelled on metal in the top cell. The picture
 doc/tp_core_layout.png is written from the drawing by ``make layout-png``.
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
-in the CI run of commit 109342d.
+in the CI run of commit d6369d9.
 
 .. list-table::
    :header-rows: 1
@@ -411,13 +405,13 @@ in the CI run of commit 109342d.
    * - DRC, Magic (full rules) and KLayout (kit deck)
      - no violation in either
    * - LVS, netgen
-     - 491 devices and 22 ports match
+     - 503 devices and 22 ports match
    * - Area
-     - 105,804 um2
+     - 108,316 um2
    * - Extracted wiring capacitance
-     - 4,028 fF
+     - 4,196 fF
    * - Open-loop gain and unity-gain frequency, extracted, phase-2 load
-     - 89.2 to 90.1 dB and 737 to 844 MHz over tt, ss_cold and ff_hot
+     - 89.2 to 90.1 dB and 735 to 843 MHz over tt, ss_cold and ff_hot
 
 6. Verification
 ---------------

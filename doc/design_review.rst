@@ -186,11 +186,13 @@ the specification was eased by any fix.
        switch couples its rising enable onto its gate (1.0091 to 1.0031 on
        the schematic). tp_core holds a wake-up state until the switches
        first run: each output stage tied as a diode and the first-stage
-       outputs sunk, so the outputs no longer rest at vdda (Towpath-MDAC
-       design failures, sections 1.5 and 1.6). The low-power wake-up still
-       lifts the outputs over vdda on the extracted core and is pending.
-     - residue_full at ff_hot (boot_stress), residue_low (boot_vmax_rel),
-       pending
+       outputs sunk, so the outputs no longer rest at vdda. The state is
+       released through 6 kOhm and 1 pF after sw_en, once the boosted
+       precharge switches and the output short have closed (Towpath-MDAC
+       design failures, sections 1.5 and 1.6). In the CI run of commit
+       d6369d9 the largest gate over vdd is 0.970 at ff_hot in full mode and
+       0.840 to 0.978 in low-power mode over the five corners.
+     - residue_full at ff_hot (boot_stress), residue_low (boot_vmax_rel)
    * - R8
      - The plan put the first-stage outputs near 0.8 V at ss_cold, but the
        output PMOS needs about 1.15 V of gate drive there.
@@ -210,10 +212,14 @@ the specification was eased by any fix.
        schematic alone.
      - medium
      - The held point without iteration, settle_low at 0.25 ns steps, and the
-       corner crossings as a make target outside CI. The CI run of commit
-       109342d spent 3140 s on the towpath configuration's rows, most of it
-       in loop decks whose held .op falls back to a transient .op; the aim of
-       30 minutes is not met.
+       corner crossings as a make target outside CI. The loop decks now take
+       about 2 to 3 minutes a run instead of up to 30. The CI run of commit
+       d6369d9 took 44.5 minutes in all on 8 cores (319 CPU-minutes, with
+       layout, extraction and both configurations), of which the towpath
+       rows took 2625 s. Most of that is now the long transients
+       (residue_full with its 16 mismatch samples, mode_switch, offset with
+       its 30 samples, residue_low and settle_low). The aim of 30 minutes is
+       not met.
      - the CI run time in the README
    * - R11
      - The phase generator's operating point converged only by the transient

@@ -605,6 +605,13 @@ loop_low   ff_cold  85.52    0.0335  75.81     55.00     0.093      157
 loop_low   ff_hot   83.49    0.0420  75.29     56.60     0.139      156
 =========  =======  =======  ======  ========  ========  =========  ========
 
+The noise deck on the same held circuit printed 414.6 to 454.4 uV in full
+mode and 392.5 to 437.2 uV in low-power mode. In the CI run of commit d6369d9
+(.ci/run on a clean clone, with the core's tie release of section 1.6), every
+loop and noise row printed at every corner and met its limit, the worst being
+84.0 dB, 0.038 %, 87.3 deg and 61.1 deg in full mode, 81.4 dB, 0.050 %,
+75.2 deg and 54.9 deg in low-power mode, and 453.9 and 437.6 uV.
+
 1.12 Full-mode settling of 24.75 ns at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -36,47 +36,44 @@ SystemVerilog sequencer brings the stage from power-down to a ready flag.
 
 ## Results
 
-The figures below come from the sign-off run of commit 109342d made by
-`.ci/run` on a clean clone (2026-12-25; the towpath configuration's rows took
-3140 s on 8 cores), at the five corners of the specification (tt, ss_cold,
-ss_hot, ff_hot, ff_cold), and the drawn core's figures from
-`signoff run signoff/tp_core.toml` in the same run. That run ended SIGNOFF
-FAIL on signoff/towpath.toml, because the held operating point of the loop
-and noise decks fell into the state with the input pair cut off at some
-corners. The loop figures below therefore come from `signoff sim
-signoff/towpath.toml loop_full loop_low` on commit 5fe06bd (each held point
-tried first without, then with, the summing-node lift), and the noise figures
-from `signoff sim signoff/towpath.toml noise` on commit 47def17, whose held
-circuit the noise deck still uses. The loop rows are not measured at every
-corner and stand in `signoff/pending`. "Extracted" means that tp_core was simulated from its
-extracted layout (capacitance only) with the other blocks from their
-schematics. The real-number model is not built yet.
+The figures below come from the sign-off run of commit d6369d9 made by
+`.ci/run` on a clean clone (2026-12-26; 44.5 minutes in all on 8 cores, of
+which the towpath configuration's rows took 2625 s), at the five corners of
+the specification (tt, ss_cold, ss_hot, ff_hot, ff_cold), and the drawn
+core's figures from `signoff run signoff/tp_core.toml` in the same run. That
+run ended SIGNOFF OPEN on signoff/towpath.toml, with only the parts of the
+next step (the real-number model, its bench and two faults) open in
+`signoff/pending`, and SIGNOFF PASS on signoff/tp_core.toml. "Extracted"
+means that tp_core was simulated from its extracted layout (capacitance only)
+with the other blocks from their schematics. The real-number model is not
+built yet.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
-| Residue error, full mode, tt (residue_tt) | ≤ 3.5 mV | 0.57 mV | extracted | met |
-| Residue error, every corner (residue_all) | ≤ 3.5 mV | 0.57 to 0.88 mV | extracted | met |
-| Residue error, 8 mismatch samples at tt and ss_cold (residue_mismatch) | ≤ 3.5 mV | 0.67 to 2.29 mV | extracted | met |
+| Residue error, full mode, tt (residue_tt) | ≤ 3.5 mV | 0.56 mV | extracted | met |
+| Residue error, every corner (residue_all) | ≤ 3.5 mV | 0.54 to 0.91 mV | extracted | met |
+| Residue error, 8 mismatch samples at tt and ss_cold (residue_mismatch) | ≤ 3.5 mV | 0.89 to 2.32 mV | extracted | met |
 | Settling, full mode (settle_full) | ≤ 20 ns | 10.78 to 19.65 ns | extracted | met |
 | Settling, low-power mode (settle_low) | ≤ 80 ns | 28.6 to 59.4 ns | extracted | met |
-| Open-loop gain, gain error, phase margins dm / cm, full mode | ≥ 66 dB, ≤ 0.3 %, ≥ 55°, ≥ 45° | 84.0 to 85.4 dB, 0.032 to 0.038 %, 87.3 to 93.6°, 61.1 to 64.7° at ss_cold, ss_hot, ff_hot; not measured at ff_cold, and at tt the held point fell back to the transient .op | extracted | not measured at two corners |
-| The same, low-power mode | as above | 81.4 to 84.0 dB, 0.038 to 0.050 %, 75.3 to 76.8°, 56.6 to 59.3° at tt, ss_cold, ss_hot, ff_hot; not measured at ff_cold | extracted | not measured at ff_cold |
+| Open-loop gain, gain error, phase margins dm / cm, full mode | ≥ 66 dB, ≤ 0.3 %, ≥ 55°, ≥ 45° | 84.0 to 86.6 dB, 0.029 to 0.038 %, 87.3 to 93.6°, 61.1 to 64.5° | extracted | met |
+| The same, low-power mode | as above | 81.4 to 85.5 dB, 0.034 to 0.050 %, 75.2 to 76.8°, 54.9 to 59.1° | extracted | met |
 | Power-down release to ready (wake_time) | ≤ 250 ns | 175.2 to 175.4 ns | extracted | met |
-| First conversion after ready (wake_settled) | ≤ 1 mV | 0.003 to 0.22 mV | extracted | met |
-| Output noise at 85 °C, full / low (estimate from .noise) | ≤ 500 µV | 414.4 to 454.3 µV / 392.9 to 437.6 µV | extracted | met |
-| Supply power, full mode, tt (power_full) | ≤ 4 mW | 3.876 mW | extracted | met |
+| First conversion after ready (wake_settled) | ≤ 1 mV | 0.015 to 0.33 mV | extracted | met |
+| Output noise at 85 °C, full / low (estimate from .noise) | ≤ 500 µV | 414.3 to 453.9 µV / 392.9 to 437.6 µV | extracted | met |
+| Supply power, full mode, tt (power_full) | ≤ 4 mW | 3.874 mW | extracted | met |
 | Power-down current, ff_hot (power_down) | ≤ 2 µA | 0.32 µA | extracted | met |
 | Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | logic | met |
 | Sequencer flow: violations, setup, hold slack | 0, ≥ 0, ≥ 0 | 0, 9.39 ns, 0.205 ns | routed | met |
-| Mode changes with their clock (project row) | ≤ 3.5 mV | 1.08 to 1.55 mV | extracted | met |
-| Short power-down, released with clk high / low (project rows) | ≤ 250 ns, ≤ 1 mV | 187.9 / 162.9 ns; 0.03 to 0.60 mV | extracted | met |
-| Bootstrapped gate over vdd, ff_hot (project row) | ≤ 1.0 | 0.979 | extracted | met |
+| Mode changes with their clock (project row) | ≤ 3.5 mV | 1.14 to 1.58 mV | extracted | met |
+| Short power-down, released with clk high / low (project rows) | ≤ 250 ns, ≤ 1 mV | 187.9 / 162.9 ns; 0.02 to 0.38 mV | extracted | met |
+| Bootstrapped gate over vdd, ff_hot (project row) | ≤ 1.0 | 0.970 | extracted | met |
+| Bootstrapped gate over vdd, low-power mode with its wake-up, every corner (residue_low) | ≤ 1.0 | 0.840 to 0.978 | extracted | met |
 | Phase generator: non-overlap, phase 2 width, set-up (project rows) | ≥ 0.5, ≥ 22.5, ≥ 1 ns | 0.63, 22.68, 1.78 ns | schematic | met |
-| Core open-loop gain with its phase-2 load (tp_core.toml) | ≥ 66 dB | 89.2 to 90.1 dB (737 to 844 MHz) | extracted | met |
-| Core DRC (Magic, KLayout), LVS, area | clean, match | clean, 491 devices and 22 ports, 105,804 µm² | layout | met |
+| Core open-loop gain with its phase-2 load (tp_core.toml) | ≥ 66 dB | 89.2 to 90.1 dB (735 to 843 MHz) | extracted | met |
+| Core DRC (Magic, KLayout), LVS, area | clean, match | clean, 503 devices and 22 ports, 108,316 µm² | layout | met |
 | Planted faults: bias length slip, input-pair finger gate swapped | caught | caught by core_a0 and by LVS | extracted, layout | met |
-| Low-mode power, tt (stretch) | ≤ 0.6 mW | 0.993 mW | extracted | unmet (stretch) |
-| Input-referred offset sigma, 30 samples (stretch) | ≤ 3 mV | 2.57 mV | extracted | met (stretch) |
+| Low-mode power, tt (stretch) | ≤ 0.6 mW | 0.992 mW | extracted | unmet (stretch) |
+| Input-referred offset sigma, 30 samples (stretch) | ≤ 3 mV | 2.51 mV | extracted | met (stretch) |
 | Model settling against transistors (model_settle) | ≤ 15 % | not built | — | open |
 
 The main bench (`make`) prints the residue figures of eight conversions at
