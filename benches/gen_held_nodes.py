@@ -9,12 +9,12 @@ operating point. Run it again whenever a cell gains or loses a net.
 
 A pin is a resistor, a source and an inductor from the net to ground. In a
 transient the resistor is 1e15 ohm and the inductor 1 nH, so the pin carries
-femtoamperes. The inductor goes to ground: a node between the resistor and
-the inductor held the transient's first .op for minutes. For a held .op, benches/held_start.inc sets each source to the
-net's transient voltage, the resistor to 1 ohm and the inductor to 1 GH: at DC
-every net then sits at its transient value, and from 1 kHz up each pin is over
-6 Tohm and noiseless, so .ac and .noise linearise the stage at the transient's
-state. ngspice drops unused models only from a deck without .if, and the kit's
+femtoamperes. The inductor goes to ground, because a node between the
+resistor and the inductor held the transient's first .op for minutes. For a
+held .op, benches/held_start.inc sets each source to the net's transient
+voltage, the resistor to 1 ohm and the inductor to 1 GH. At DC every net then
+sits at its transient value, and from 1 kHz up each pin is over 6 Tohm and
+noiseless, so .ac and .noise linearise the stage at the transient's state. ngspice drops unused models only from a deck without .if, and the kit's
 unused models do not parse, so the pins are switched by their values (held_r,
 held_l) instead. signoff renames the nets inside a drawn cell
 (xcore.xota1.tail becomes xcore.xota1_tail), so the one list serves both

@@ -174,28 +174,15 @@ Btn    0       sumn   i = v(aid)*10m*max(0, 0.1 - v(xcore.xota1.tail))
 .include held_nodes.inc
 
 * ---- Checks of a held point --------------------------------------------------------------
-* Each closed switch's gate is checked against its input terminal, and the
-* watched nodes against the transient and for their drift before the point.
-* Phase 2 closes the phase-2 vcm switches (units 1-3 always, unit 0 at k = 0),
-* phase 1 every phase-1 switch.
+* Every pinned net and each watched difference are compared with the
+* transient, and the watched differences are checked for drift before the
+* point (meas/held.inc).
 .control
-set held_p2_gates_k0 = ( xsc.xcmp0.gate xsc.xcmn0.gate xsc.xcmp1.gate xsc.xcmn1.gate
-+ xsc.xcmp2.gate xsc.xcmn2.gate xsc.xcmp3.gate xsc.xcmn3.gate )
-set held_p2_srcs_k0  = ( vcm vcm vcm vcm vcm vcm vcm vcm )
-set held_p2_gates_k1 = ( xsc.xcmp1.gate xsc.xcmn1.gate
-+ xsc.xcmp2.gate xsc.xcmn2.gate xsc.xcmp3.gate xsc.xcmn3.gate )
-set held_p2_srcs_k1  = ( vcm vcm vcm vcm vcm vcm )
 * The drift check looks back 5 ns from the held point.
 set held_window = 5e-9
 set held_p2_watch = ( outp outn sump sumn )
 set held_p2_refs  = ( vssa vssa vssa vssa )
 
-set held_p1_gates = ( xsc.xsvp.gate xsc.xsvn.gate xsc.xsip0.gate xsc.xsip1.gate
-+ xsc.xsip2.gate xsc.xsip3.gate xsc.xsin0.gate xsc.xsin1.gate xsc.xsin2.gate
-+ xsc.xsin3.gate xcore.xsho.gate xcore.xsh1.gate xcore.xcmfb.xs1ap.gate
-+ xcore.xcmfb.xs1bp.gate xcore.xcmfb.xs1an.gate xcore.xcmfb.xs1bn.gate )
-set held_p1_srcs  = ( vcmi vcmi inp inp inp inp inn inn inn inn outp xcore.o1p
-+ vcm vbcm vcm vbcm )
 * At the end of phase 1 the transient's vcmi is still settling, so phase 1
 * compares the output difference and each summing node against vcmi.
 set held_p1_watch = ( outp sump sumn )
@@ -203,7 +190,7 @@ set held_p1_refs  = ( outn vcmi vcmi )
 
 set held_saves = ( v(outp) v(outn) v(sump) v(sumn) v(vcm) v(vcmi) v(vbcm) v(inp) v(inn)
 + v(vssa) v(xcore.o1p) v(xcore.o1n) v(xcore.vtcm) v(xcore.xcmfb.sense) v(xcore.xota1.tail) )
-foreach held_node $held_p2_gates_k0 $held_p1_gates $held_nodes
+foreach held_node $held_nodes
   set held_saves = ( $held_saves v($held_node) )
 end
 .endc

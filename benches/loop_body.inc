@@ -41,15 +41,11 @@ foreach k 1 0 -1
 * ---- Held operating point --------------------------------------------------------
   set held_watch = ( $held_p2_watch )
   set held_refs = ( $held_p2_refs )
-  set held_gates = ( $held_p2_gates_k1 )
-  set held_srcs = ( $held_p2_srcs_k1 )
   if $k = 1
     set held_at = $at_1
   end
   if $k = 0
     set held_at = $at_0
-    set held_gates = ( $held_p2_gates_k0 )
-    set held_srcs = ( $held_p2_srcs_k0 )
   end
   if $k = -1
     set held_at = $at_m1

@@ -113,8 +113,6 @@ foreach lm 0 1
       alter vp1eb dc = 0
       alter vp2 dc = 0
       alter vp2b dc = $vd
-      set held_gates = ( $held_p1_gates )
-      set held_srcs = ( $held_p1_srcs )
       set held_watch = ( $held_p1_watch )
       set held_refs = ( $held_p1_refs )
     else
@@ -124,8 +122,6 @@ foreach lm 0 1
       alter vp1eb dc = $vd
       alter vp2 dc = $vd
       alter vp2b dc = 0
-      set held_gates = ( $held_p2_gates_k0 )
-      set held_srcs = ( $held_p2_srcs_k0 )
       set held_watch = ( $held_p2_watch )
       set held_refs = ( $held_p2_refs )
     end

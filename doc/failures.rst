@@ -573,7 +573,10 @@ nothing to find, while from 1 kHz up each pin is above 6 Tohm and noiseless.
 The capacitor holds, the nodeset pulls, the retry with the lift and the lift
 in the held .op are gone. Because the pins would also hold a state that is
 still moving, meas/held.inc now refuses a point where a watched node moved by
-1 mV or more in the 5 ns before it (tests/cases/meas_held_drift_*.sp).
+1 mV or more in the 5 ns before it (tests/cases/meas_held_drift_*.sp). Its
+check of each closed switch's gate against its input, which the pins made a
+second test of the same thing, was replaced by a comparison of every pinned
+net with the transient at 1 mV (tests/cases/meas_held_pin_*.sp).
 
 Two first versions failed, each seen in the run's log. With the inductor
 between the pin's resistor and its source, the transient's first .op had not

@@ -3,12 +3,12 @@
 * ==============================================================================
 * Control lines, included inside a .control block after benches/held_start.inc
 * has pinned the nets. Needs the variables held_tran (the transient's plot),
-* held_at (an index into it) and held_window (seconds), and these lists:
-* held_watch and held_refs (node pairs whose difference must stay within 1 mV
-* of the transient), held_gates and held_srcs (closed switches, whose Vgs must
-* stay within 20 mV). Runs the .op and sets held_ok to 1 when the point is the
-* transient's and the transient had settled there: no watched difference
-* moved by 1 mV or more over the held_window before held_at.
+* held_at (an index into it) and held_window (seconds), and the lists
+* held_nodes (the pinned nets), held_watch and held_refs (node pairs). Runs
+* the .op and sets held_ok to 1 when the point is the transient's (every
+* pinned net and every watched difference within 1 mV of it) and the
+* transient had settled there (no watched difference moved by 1 mV or more
+* over the held_window before held_at).
 
 * ---- Operating point -------------------------------------------------------------
 op
@@ -35,26 +35,24 @@ foreach held_node $held_watch
   let heldn = heldn + 1 + 0*abs(v($held_node) - v($held_ref) - held_tv) + 0*held_bv
 end
 let heldk_watch = heldk
-let helddgs = 0
+let heldpin = 0
 let heldg = 0
 let heldk = 0
-foreach held_node $held_gates
+foreach held_node $held_nodes
   let heldk = heldk + 1
-  set held_ref = $held_srcs[$&heldk]
-  let held_tv = {$held_tran}.v($held_node)[$held_at] - {$held_tran}.v($held_ref)[$held_at]
-  let helddgs = max(helddgs, abs(v($held_node) - v($held_ref) - held_tv))
-  let heldg = heldg + 1 + 0*abs(v($held_node) - v($held_ref) - held_tv)
+  let heldpin = max(heldpin, abs(v($held_node) - {$held_tran}.v($held_node)[$held_at]))
+  let heldg = heldg + 1 + 0*abs(v($held_node) - {$held_tran}.v($held_node)[$held_at])
 end
-let heldk_gates = heldk
+let heldk_pins = heldk
 let heldpass = 0
 if length(helddout) = 1
-  if length(helddgs) = 1
+  if length(heldpin) = 1
     if heldback >= 0
       if helddout < 1m
-        if helddgs < 20m
+        if heldpin < 1m
           if helddrift < 1m
             if heldn = heldk_watch
-              if heldg = heldk_gates
+              if heldg = heldk_pins
                 let heldpass = 1
               end
             end
@@ -66,8 +64,10 @@ if length(helddout) = 1
 end
 set held_ok = "$&heldpass"
 let helddriftmv = 1000*helddrift
-echo "held point: nodes $&helddout V and switch vgs $&helddgs V from the transient"
+echo "held point: watched nodes $&helddout V and pinned nets $&heldpin V from the transient"
 echo "held_drift_mv = $&helddriftmv"
+let heldpinmv = 1000*heldpin
+echo "held_pin_mv = $&heldpinmv"
 if heldpass < 0.5
-  echo "error: held point is not the transient's, or the transient had not settled there (limits 1 mV nodes, 20 mV vgs, 1 mV drift)"
+  echo "error: held point is not the transient's, or the transient had not settled there (limits 1 mV nodes, 1 mV pinned nets, 1 mV drift)"
 end

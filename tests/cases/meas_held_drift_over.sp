@@ -24,8 +24,6 @@ alter v1 dc = 0.2057
 set held_window = 5e-9
 set held_watch = ( b )
 set held_refs = ( vssa )
-set held_gates = ( g )
-set held_srcs = ( vssa )
 .include ../../benches/meas/held.inc
 .endc
 .end

@@ -31,8 +31,6 @@ alter v2 dc = 0.50114
 set held_window = 5e-9
 set held_watch = ( d b )
 set held_refs = ( vssa vssa )
-set held_gates = (  )
-set held_srcs = (  )
 .include ../../benches/meas/held.inc
 .endc
 .end

@@ -24,8 +24,6 @@ alter v1 dc = 1.2
 set held_window = 5e-9
 set held_watch = ( c b )
 set held_refs = ( vssa c )
-set held_gates = ( g )
-set held_srcs = ( vssa )
 .include ../../benches/meas/held.inc
 .endc
 .end

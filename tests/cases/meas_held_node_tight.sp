@@ -25,8 +25,6 @@ alter vg dc = 0.505
 set held_window = 5e-9
 set held_watch = ( c g )
 set held_refs = ( vssa vssa )
-set held_gates = (  )
-set held_srcs = (  )
 .include ../../benches/meas/held.inc
 .endc
 .end

@@ -1,5 +1,5 @@
-held point, a gate 5 mV from the transient, within the 20 mV limit
-* expect: held_pass = 1
+held point, one pinned net 5 mV from the transient, over the 1 mV limit
+* expect: error
 .param held_start = 0  held_r = 1e15  held_l = 1n  held_bleed = 1G  hn1 = 0  hn2 = 0
 v1 a 0 pwl(0 0.2 1n 0.2 1.1n 1.2)
 r1 a b 1k
@@ -21,13 +21,11 @@ set held_at = "$&at"
 set held_nodes = ( b c )
 .include ../../benches/held_start.inc
 alter v1 dc = 1.2
-alter vg dc = 0.505
+let heldoff = {$held_tran}.v(c)[$held_at] + 5m
+alter vnp2 dc = $&heldoff
 set held_window = 5e-9
-set held_watch = ( c )
+set held_watch = ( b )
 set held_refs = ( vssa )
-set held_gates = ( g )
-set held_srcs = ( vssa )
 .include ../../benches/meas/held.inc
-echo "held_pass = $held_ok"
 .endc
 .end

@@ -1,5 +1,5 @@
-held point, a gate 30 mV from the transient, over the 20 mV limit
-* expect: error
+held point, pinned nets 0.3 mV and 0.8 mV from the transient, the larger second
+* expect: held_pin_mv = 0.8
 .param held_start = 0  held_r = 1e15  held_l = 1n  held_bleed = 1G  hn1 = 0  hn2 = 0
 v1 a 0 pwl(0 0.2 1n 0.2 1.1n 1.2)
 r1 a b 1k
@@ -21,12 +21,13 @@ set held_at = "$&at"
 set held_nodes = ( b c )
 .include ../../benches/held_start.inc
 alter v1 dc = 1.2
-alter vg dc = 0.47
+let heldoff = {$held_tran}.v(b)[$held_at] + 0.3m
+alter vnp1 dc = $&heldoff
+let heldoff = {$held_tran}.v(c)[$held_at] + 0.8m
+alter vnp2 dc = $&heldoff
 set held_window = 5e-9
-set held_watch = ( c )
+set held_watch = ( b )
 set held_refs = ( vssa )
-set held_gates = ( g )
-set held_srcs = ( vssa )
 .include ../../benches/meas/held.inc
 .endc
 .end
