@@ -5,9 +5,9 @@
 * read). After wake-up one conversion samples a zero input at nwake per and
 * clk then stays low, so phase 2 is held. Unit capacitor 0 sits at refp (k = +1,
 * output -0.8 V), moves to refn through its own switch at te1 (k = -1, +0.8 V)
-* and back at te2. tmax is the largest time step.
+* and back at te2. tmax is the largest time step. The including deck holds
+* the stage's blocks (stage.inc).
 
-.include stage.inc
 * KLU halves the run time of these transients; it is kept out of .noise decks.
 .option klu
 .param nwake = {5+lowmode}

@@ -8,5 +8,6 @@ settle_full  Towpath-MDAC 1.6 V step settling, full mode
 .param tmax = 0.1n
 .param iref_scale = 1
 .param vdd = 1.8
+.include stage.inc
 .include settle_body.inc
 .end

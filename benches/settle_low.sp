@@ -8,5 +8,6 @@ settle_low  Towpath-MDAC 1.6 V step settling, low-power mode
 .param tmax = 0.25n
 .param iref_scale = 1
 .param vdd = 1.8
+.include stage.inc
 .include settle_body.inc
 .end
