@@ -8,7 +8,7 @@
 set -u
 root=$(pwd)
 work=${SIGNOFF_DIR:-}
-fail() { echo "error: model: $*"; exit 1; }
+fail() { echo "error: model: $*" >&2; exit 1; }
 
 for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST; do
   [ -n "${!name:-}" ] || fail "$name is not set"
@@ -80,14 +80,14 @@ model_$1_$2  Towpath-MDAC model parameters, $1 block, $2 mode
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .param lowmode = $3
-.param hold2 = $4
+.param wake = $4
 .param tstep = $5
 .param trel = 20n
 .param tend = $6
-eholdp   hp      $sense  vcm  vbcm  1
+eholdp   hp      $sense  $7
 lholdp   hp      hpl     1G
 rholdp   hpl     outp    1k noisy=0
-eholdn   hn      $sense  vcm  vbcm  1
+eholdn   hn      $sense  $7
 lholdn   hn      hnl     1G
 rholdn   hnl     outn    1k noisy=0
 .include $root/benches/model_block.inc
@@ -100,9 +100,10 @@ params=()
 for mode in full low; do
   low=0; tstep=100n; tend=300n
   [ "$mode" = low ] && { low=1; tstep=400n; tend=1200n; }
-  block_deck core $mode $low 1 $tstep 1 > core_$mode.sp
-  block_deck wake $mode $low 0 1 $tend > wake_$mode.sp
+  block_deck core $mode $low 0 $tstep 1 "vcm vbcm 1" > core_$mode.sp
   run_deck core_$mode.sp core_$mode.log
+  hold=$(figure core_$mode.log vcm_hold_v) || exit 1
+  block_deck wake $mode $low 1 1 $tend "value = { $hold }" > wake_$mode.sp
   run_deck wake_$mode.sp wake_$mode.log
   for name in a0_db fb fu_hz pm_deg sr_up sr_dn vn_rms; do
     value=$(figure core_$mode.log $name) || exit 1
@@ -127,7 +128,7 @@ model_settle_$1  settling of the model's output
 .param tfin = $4
 .model steps filesource (file="model_$1.txt" amploffset=[0] amplscale=[1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
-astep %vd([vd]) steps
+astep %vd([vd 0]) steps
 rvd vd 0 1k
 .csparam tstop = {te2+tfin+4n}
 .csparam te1v = {te1}

@@ -3,10 +3,10 @@
 * ==============================================================================
 * Four unit capacitors from each summing node to a drive source, Cf across
 * the amplifier and the next stage's 300 fF. The including deck sets lowmode,
-* tstep (the drive's step times), hold2 (1 holds phase 2, 0 runs the wake-up),
-* trel and tend, and holds each CMFB sense capacitor at its phase-1 charge
-* (eholdp and eholdn in series with 1 GH, as in core_ol), because it alone
-* knows the net's name in the extracted core.
+* tstep (the drive's step times), wake (1 holds bias_pd high until trel) and
+* tend, and holds each CMFB sense capacitor at its phase-1 charge (a source in
+* series with 1 GH and 1 kohm from the sense net to each output, as in
+* core_ol), because it alone knows the net's name in the extracted core.
 
 * ---- Supplies, references, bias ----------------------------------------------------
 vdda     vdda    0  {vdd}
@@ -15,18 +15,16 @@ vvcm_s   vcm_s   0  0.9
 rvcm     vcm_s   vcm   20
 iref     vdda    iref  {20u*iref_scale}
 vlowp    lowp    0  {lowmode*vdd}
-vpd      bias_pd 0  pwl(0 {(1-hold2)*vdd} {trel} {(1-hold2)*vdd} {trel+0.2n} 0)
+vpd      bias_pd 0  pwl(0 {wake*vdd} {trel} {wake*vdd} {trel+0.2n} 0)
 xbias    vdda vssa iref lowp bias_pd vbn vbcn vbcp vbp vbn2 vbcm vcmi tp_bias
 
-* ---- Phases ----------------------------------------------------------------------------
-* Phase 2 held, or for the wake-up every switch open in power-down and phase 1
-* with the CMFB precharge from 2 ns, as in the wake count.
-vp1      p1      0  pwl(0 0 2n 0 2.2n {(1-hold2)*vdd})
-vp1b     p1b     0  pwl(0 {vdd} 2n {vdd} 2.2n {hold2*vdd})
-vp2      p2      0  {hold2*vdd}
-vp2b     p2b     0  {(1-hold2)*vdd}
-vpre     pre     0  pwl(0 0 2n 0 2.2n {(1-hold2)*vdd})
-vpreb    preb    0  pwl(0 {vdd} 2n {vdd} 2.2n {hold2*vdd})
+* ---- Phase 2 held ----------------------------------------------------------------------
+vp1      p1      0  0
+vp1b     p1b     0  {vdd}
+vp2      p2      0  {vdd}
+vp2b     p2b     0  0
+vpre     pre     0  0
+vpreb    preb    0  {vdd}
 
 * ---- Core with Tian probes between its output stages and outputs -------------------------
 xcore    vdda vssa sump sumn outp outn drvp drvn vbn vbcn vbcp vbp vbn2 vbcm vcm

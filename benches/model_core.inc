@@ -1,11 +1,13 @@
 * ==============================================================================
 * model_core.inc  loop gain, noise and slew of the core in phase 2
 * ==============================================================================
-* Follows model_block.inc with hold2 = 1. Prints fb, a0_db, fu_hz, pm_deg,
-* pm_cm_deg, vn_rms (V), sr_up and sr_dn (V/s).
+* Follows model_block.inc with wake = 0. Prints vcm_hold_v (vcm - vbcm, the
+* sense capacitors' charge), fb, a0_db, fu_hz, pm_deg, pm_cm_deg, vn_rms (V),
+* sr_up and sr_dn (V/s).
 
 .csparam tstop = {3*tstep}
 .csparam tstepv = {tstep}
+.csparam tmaxv = {tstep/2000}
 
 .control
 set failed = 0
@@ -15,6 +17,8 @@ if abs(core_vod) > 1m
   echo "error: model_core: $&core_vod V across the outputs at the held point"
   set failed = 1
 end
+let vcm_hold_v = v(vcm) - v(vbcm)
+echo "vcm_hold_v = $&vcm_hold_v"
 
 * ---- Loop gain ---------------------------------------------------------------------
 set a0min = 1000
@@ -39,7 +43,7 @@ destroy
 
 * ---- Slew of 1.6 V steps -----------------------------------------------------------
 save v(outp) v(outn)
-tran 0.05n $&tstop 0 0.05n
+tran $&tmaxv $&tstop 0 $&tmaxv
 let vd = v(outp) - v(outn)
 let tedge = vector(2)
 let tedge[0] = tstepv

@@ -1,17 +1,19 @@
 * ==============================================================================
 * model_wake.inc  supply current of the core block after power-down
 * ==============================================================================
-* Follows model_block.inc with hold2 = 0. The phases and the precharge close
-* at 2 ns with the bias still down, and bias_pd falls at trel. Prints t_wake
-* and tau_wake (s).
+* Follows model_block.inc with wake = 1, so the .op is the power-down state
+* and bias_pd falls at trel, with phase 2 held. The sense capacitors are held
+* at the charge that the awake core deck found (vcm - vbcm), because vbcm
+* itself is down in power-down. Prints t_wake and tau_wake (s).
 
 .csparam trelv = {trel}
 .csparam tendv = {tend}
+.csparam tmaxv = {tend/3000}
 
 .control
 set failed = 0
 save i(vdda)
-tran 0.1n $&tendv 0 0.1n
+tran $&tmaxv $&tendv 0 $&tmaxv
 let isup = -i(vdda)
 let trel = trelv
 let tend = tendv
