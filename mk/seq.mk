@@ -18,11 +18,18 @@ build/tp_seq.spice: build/tp_seq.json flow/gates_to_spice.py
 	mv $@.tmp $@
 
 # ---- Testbenches ---------------------------------------------------------------
+# run_seq_tb.sh passes whenever the bench prints its figures, so these targets
+# fail on any failed check or unknown output themselves.
+SEQ_JUDGE = awk '/^(failures|unknown_outputs) = / { seen++; if ($$3 != 0) bad = 1 } \
+	END { if (seen != 2 || bad) { print "seq: the bench failed"; exit 1 } }'
+
 seq-test:
 	tests/run_seq_tb.sh
+	@$(SEQ_JUDGE) build/tp_seq_tb.log
 
 seq-test-gates: build/tp_seq_gates.v
 	tests/run_seq_tb.sh --gates
+	@$(SEQ_JUDGE) build/tp_seq_tb_gates.log
 
 # ---- Stock OpenROAD flow ---------------------------------------------------------
 seq-flow:

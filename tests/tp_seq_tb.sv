@@ -1,5 +1,5 @@
 // ============================================================================
-// tp_seq_tb.sv  self-checking testbench of the wake-up sequencer
+// tp_seq_tb.sv  self-checking testbench of the sequencer and stage model
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -11,12 +11,21 @@ module tp_seq_tb;
     localparam real HalfSlow  = 100.0;   // 5 MHz
     localparam real LowPhase2 = 90.0;    // least phase 2 at low current
     localparam real Settle    = 1.0;     // outputs judged this long after an event
+    localparam real WakeMax   = 250.0;   // release to ready at 20 MHz, five periods at any rate
+    localparam real Vref      = 0.8;
+    localparam real VinSpan   = 0.8;
+    localparam real Gain      = 4.0;
+    localparam real Settled   = 1e-3;    // V, residue against its ideal
 
     logic clk  = 1'b0;
     logic pd;
     logic mode = 1'b0;
     logic sw_en, hold1, pre, lowp, bias_pd, ready;
     logic p1, p2;
+    real  vin  = 0.0;
+    real  vref = Vref;
+    real  k    = 0.0;
+    real  vout;
 
     int failures        = 0;
     int unknown_outputs = 0;
@@ -45,6 +54,20 @@ module tp_seq_tb;
     // Delays stand in for the non-overlap and the decision set-up of tp_clkgen.
     assign #(0.6, 0.1) p1 = sw_en && (clk || hold1);
     assign #(1.0, 0.1) p2 = sw_en && !hold1 && !clk;
+
+    // ------------------------------------------------------------------------
+    // Real-number model of the stage
+    // ------------------------------------------------------------------------
+    tp_stage stage (
+        .p1     (p1),
+        .p2     (p2),
+        .bias_pd(bias_pd),
+        .lowp   (lowp),
+        .vin    (vin),
+        .vref   (vref),
+        .k      (k),
+        .vout   (vout)
+    );
 
     // ------------------------------------------------------------------------
     // Clock
@@ -176,13 +199,106 @@ module tp_seq_tb;
     end
 
     // ------------------------------------------------------------------------
+    // Input and decisions
+    // ------------------------------------------------------------------------
+    // A new input is applied in phase 1, after phase 2 of the conversion before
+    // has fallen and been judged, with the ideal decision sum for it.
+    int vin_seed = 1;
+
+    initial void'($value$plusargs("vin_seed=%d", vin_seed));
+
+    always @(posedge clk) begin : next_input
+        int decision;
+        #Settle;
+        vin      = VinSpan * $dist_uniform(vin_seed, -1000000, 1000000) / 1.0e6;
+        decision = int'(Gain * vin / Vref);
+        if (decision > 4) decision = 4;
+        if (decision < -4) decision = -4;
+        k = decision;
+    end
+
+    // ------------------------------------------------------------------------
+    // Residue at the fall of phase 2
+    // ------------------------------------------------------------------------
+    bit  p2_taken   = 1'b0;
+    int  residues   = 0;
+    real residue_mv = 0.0;
+
+    always @(posedge p2) p2_taken = (ready === 1'b1 && pd === 1'b0);
+
+    // A phase 2 cut short by pd is no conversion. NaN fails the comparison.
+    always @(negedge p2) begin : residue_check
+        real ideal, error;
+        if (p2_taken && pd === 1'b0) begin
+            ideal = Gain * stage.vin_held - k * vref + stage.noise;
+            error = vout - ideal;
+            residues++;
+            if ($abs(error) * 1e3 > residue_mv) residue_mv = $abs(error) * 1e3;
+            if (!($abs(error) <= Settled))
+                fail($sformatf("residue unsettled: %0.3f mV off, vin %0.4f V, k %0d, lowp %b",
+                               error * 1e3, stage.vin_held, $rtoi(k), lowp));
+        end
+        p2_taken = 1'b0;
+    end
+
+    // ------------------------------------------------------------------------
+    // Release to ready
+    // ------------------------------------------------------------------------
+    // Every release is timed. A new pd or a mode change before ready ends the
+    // wake unjudged, because the count restarts, unless it had already run late.
+    bit  wake_open  = 1'b0;
+    real wake_start = 0.0;
+    real wake_limit = 0.0;
+    int  releases   = 0;
+    int  wakes      = 0;
+    real wake_ns    = 0.0;
+
+    task automatic close_wake();
+        if (wake_open && $realtime - wake_start > wake_limit)
+            fail($sformatf("ready not up %0.1f ns after the release", wake_limit));
+        wake_open = 1'b0;
+    endtask
+
+    always @(negedge pd) begin
+        releases++;
+        wake_open  = 1'b1;
+        wake_start = $realtime;
+        wake_limit = WakeMax * half_ns / HalfFast;
+    end
+
+    always @(posedge pd, mode) close_wake();
+
+    always @(posedge ready) begin
+        if (wake_open) begin
+            wakes++;
+            if (half_ns == HalfFast && $realtime - wake_start > wake_ns)
+                wake_ns = $realtime - wake_start;
+        end
+        close_wake();
+    end
+
+    // ------------------------------------------------------------------------
+    // Clock rate at low current
+    // ------------------------------------------------------------------------
+    // Every clk phase in which lowp is high at any time must last a 5 MHz
+    // half period.
+    bit  low_phase   = 1'b0;
+    real phase_start = 0.0;
+
+    always @(posedge lowp) low_phase = 1'b1;
+
+    always @(clk) begin
+        if (low_phase && $realtime - phase_start < HalfSlow - 0.001)
+            fail("clk faster than 5 MHz with lowp high");
+        phase_start = $realtime;
+        low_phase   = 1'b0;
+        #Settle;
+        if (lowp === 1'b1) low_phase = 1'b1;
+    end
+
+    // ------------------------------------------------------------------------
     // Stimulus helpers
     // ------------------------------------------------------------------------
-    real release_time;
-    real ready_time;
-
-    always @(posedge ready) ready_time = $realtime;
-
     task automatic cycles(input int count);
         repeat (count) @(posedge clk);
         #Settle;
@@ -193,7 +309,6 @@ module tp_seq_tb;
         @(negedge clk);
         #0.2;
         pd = 1'b0;
-        release_time = $realtime;
         #Settle;
         if (bias_pd !== 1'b0) fail("bias_pd did not fall with pd");
         if (sw_en !== 1'b0) fail("sw_en rose before a clk edge");
@@ -221,13 +336,25 @@ module tp_seq_tb;
         if (ready !== value) fail($sformatf("ready %b expected %s", ready, where));
     endtask
 
-    // A sequencer that never drops ready would stall the scenarios below
+    task automatic report();
+        close_wake();
+        $display("conversions = %0d", conversions);
+        $display("residues = %0d", residues);
+        $display("residue_mv = %0.3f", residue_mv);
+        $display("releases = %0d", releases);
+        $display("wakes = %0d", wakes);
+        $display("wake_ns = %0.1f", wake_ns);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+    endtask
+
+    // A sequencer that never drops ready would stall the scenarios below. The
+    // figures are printed and judged either way, so a stall fails on them.
     initial begin
         #1ms;
         fail("scenarios timed out");
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        $fatal(1, "tp_seq_tb timed out");
+        report();
+        $finish;
     end
 
     // ------------------------------------------------------------------------
@@ -235,7 +362,6 @@ module tp_seq_tb;
     // ------------------------------------------------------------------------
     initial begin
         logic [5:0] outputs;
-        real        wake_ns;
 
         // Reset with the clock stopped
         $timeformat(-9, 3, " ns", 0);
@@ -252,7 +378,6 @@ module tp_seq_tb;
         clk_run = 1'b1;
         cycles(4);
         wake(N + 2);
-        wake_ns = ready_time - release_time;
         expect_ready(1'b1, "after the first wake");
         cycles(10);
 
@@ -381,11 +506,7 @@ module tp_seq_tb;
         cycles(N + 4);
         expect_ready(1'b1, "after the random run");
 
-        $display("conversions = %0d", conversions);
-        $display("wake_ns = %0.1f", wake_ns);
-        $display("failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
-        if (failures > 0 || unknown_outputs > 0) $fatal(1, "tp_seq_tb failed");
+        report();
         $finish;
     end
 
