@@ -426,11 +426,28 @@ seeds. The measurements that the project writes (benches/meas) are tested
 against signals with known answers by tests/run_cases.sh, and the sequencer
 by its self-checking Icarus testbench.
 
-Two planted faults are run by the sign-off command on a copy of the project.
-One shortens a device of the NMOS cascode bias in tp_bias, which the core's
-open-loop gain row must catch, and the other wires one input-pair finger's
-gate to the other side in the layout script, which LVS must catch. The
-corner crossings (slow and cold, fast and hot at 1.7 V, passives against
+The sequencer testbench drives the real-number model of the stage
+(model/tp_stage.sv) through a model of the phase generator, with a new seeded
+input between -0.8 and +0.8 V and its ideal decision sum in every conversion.
+It runs on the RTL and on the synthesised gate netlist, and checks that:
+
+- ready rises within 250 ns of every release of pd at 20 MHz (five clock
+  periods at 5 MHz),
+- the residue of every conversion taken with ready high is within 1 mV of
+  4 Vin - k Vref plus the model's own noise sample at the fall of phase 2,
+- clk runs at 5 MHz in every phase in which low current is selected,
+- no output is unknown after reset with the clock stopped.
+
+A release followed by a new pd or a mode change before ready rises fails
+only if ready was already late, because the wake count starts again.
+
+Three planted faults are run by the sign-off command on a copy of the
+project. One shortens a device of the NMOS cascode bias in tp_bias, which the
+core's open-loop gain row must catch. Another wires one input-pair finger's
+gate to the other side in the layout script, which LVS must catch. The third
+ends the sequencer's common-mode precharge at the edge where ready rises
+instead of one period before it, which the sequencer bench's row must catch.
+The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
 doc/crossings.rst.
 
@@ -438,7 +455,7 @@ The following are not built yet, and are listed in signoff/pending with
 every row still missed:
 
 - the real-number model and its comparison with the transistors,
-- the sequencer bench around the model, and the model and logic faults.
+- the planted circuit fault aimed at a figure of the model.
 
 The noise figures are estimates from .noise of the held phase 2, because
 ngspice has no periodic noise analysis and its devices are silent in
