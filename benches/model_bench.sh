@@ -60,9 +60,12 @@ else
   fail "the netlist holds neither an extracted nor a schematic CMFB"
 fi
 
-# ---- Sequencer gates from the kit ---------------------------------------------------------
-used=$(awk '$1 ~ /^[Xx]/ { print $NF }' "$root/build/tp_seq.spice" | sort -u | tr '\n' ' ')
-awk -v used=" $used " '
+# ---- Kit cells of the sequencer and the phase generator --------------------------------
+stage="$SIGNOFF_NETLIST $root/build/tp_seq.spice $root/cells/tp_sc.spice $root/cells/towpath_mdac.spice"
+used=$(awk 'toupper($1) == ".SUBCKT" { defined[$2] = 1 }
+  $1 ~ /^[Xx]/ { for (i = NF; i > 1; i--) if ($i !~ /=/) { wanted[$i] = 1; break } }
+  END { for (name in wanted) if (!(name in defined) && name ~ /^sky130_fd_sc_hd__/) print name }' $stage | sort)
+awk -v used=" $(echo $used) " '
   toupper($1) == ".SUBCKT" { keep = index(used, " " $2 " ") > 0 }
   keep { print }
   toupper($1) == ".ENDS" { keep = 0 }
@@ -72,8 +75,8 @@ for cell in $used; do
 done
 
 # ---- Block decks: loop, noise and slew, then the wake-up ---------------------------------
-# Each hold has 1 kohm in series with its inductor: without it the transient
-# stopped at its first step (timestep too small at the hold's node).
+# The holds are resistive: with 1 GH in their place the transients stopped at
+# their first steps (timestep too small) at three of the five corners.
 block_deck() {
   cat <<EOF
 model_$1_$2  Towpath-MDAC model parameters, $1 block, $2 mode
@@ -85,11 +88,9 @@ model_$1_$2  Towpath-MDAC model parameters, $1 block, $2 mode
 .param trel = 20n
 .param tend = $6
 eholdp   hp      $sense  $7
-lholdp   hp      hpl     1G
-rholdp   hpl     outp    1k noisy=0
+rholdp   hp      outp    1G noisy=0
 eholdn   hn      $sense  $7
-lholdn   hn      hnl     1G
-rholdn   hnl     outn    1k noisy=0
+rholdn   hn      outn    1G noisy=0
 .include $root/benches/model_block.inc
 .include $root/benches/model_$1.inc
 .end

@@ -5,8 +5,9 @@
 * the amplifier and the next stage's 300 fF. The including deck sets lowmode,
 * tstep (the drive's step times), wake (1 holds bias_pd high until trel) and
 * tend, and holds each CMFB sense capacitor at its phase-1 charge (a source in
-* series with 1 GH and 1 kohm from the sense net to each output, as in
-* core_ol), because it alone knows the net's name in the extracted core.
+* series with a noiseless 1 Gohm from the sense net to each output, 60 us with
+* the sense capacitors), because it alone knows the net's name in the
+* extracted core.
 
 * ---- Supplies, references, bias ----------------------------------------------------
 vdda     vdda    0  {vdd}
@@ -56,10 +57,11 @@ xcln     outn    vssa   sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 
 * ---- DC servo ------------------------------------------------------------------------------
 * Each summing node is held at vcmi plus half the output difference through
-* 1 GH, which closes the differential loop at DC only and leaves the summing
+* 1 Gohm, which closes the differential loop at DC only and leaves the summing
 * nodes' common mode at vcmi. A resistive DC path from the outputs would let
 * the .op find the state with both outputs at 0 V and the input pair cut off.
+* With about 1.2 pF on each summing node the servo acts below 130 Hz.
 esrvp    srvp    vcmi   value = { 0.5*v(outp,outn) }
 esrvn    srvn    vcmi   value = { -0.5*v(outp,outn) }
-lsrvp    srvp    sump   1G
-lsrvn    srvn    sumn   1G
+rsrvp    srvp    sump   1G noisy=0
+rsrvn    srvn    sumn   1G noisy=0
