@@ -76,7 +76,12 @@ done
 
 # ---- Block decks: loop, noise and slew, then the wake-up ---------------------------------
 # The holds are resistive: with 1 GH in their place the transients stopped at
-# their first steps (timestep too small) at three of the five corners.
+# their first steps (timestep too small) at three of the five corners. In the
+# wake-up deck they are 1 kohm, with the outputs at vcm and the summing nodes
+# at vcmi through 1 kohm, as the precharge and sampling switches hold them in
+# the wake count. Without those the outputs rested at vdda in power-down, the
+# summing nodes were kicked below ground at the release, and the core woke
+# with its input pair cut off.
 block_deck() {
   cat <<EOF
 model_$1_$2  Towpath-MDAC model parameters, $1 block, $2 mode
@@ -87,25 +92,64 @@ model_$1_$2  Towpath-MDAC model parameters, $1 block, $2 mode
 .param tstep = $5
 .param trel = 20n
 .param tend = $6
-eholdp   hp      $sense  $7
-rholdp   hp      outp    1G noisy=0
-eholdn   hn      $sense  $7
-rholdn   hn      outn    1G noisy=0
+eholdp   hp      $sense  vcm  vbcm  1
+rholdp   hp      outp    $7 noisy=0
+eholdn   hn      $sense  vcm  vbcm  1
+rholdn   hn      outn    $7 noisy=0
+$8
 .include $root/benches/model_block.inc
 .include $root/benches/model_$1.inc
 .end
 EOF
 }
 
+pins="rpinp    outp    vcm    1k noisy=0
+rpinn    outn    vcm    1k noisy=0
+rpinsp   sump    vcmi   1k noisy=0
+rpinsn   sumn    vcmi   1k noisy=0"
+
+# Core deck and wake-up deck of one mode
+run_blocks() {
+  local mode=$1 low=0 tstep=100n tend=600n
+  [ "$mode" = low ] && { low=1; tstep=400n; tend=2400n; }
+  block_deck core $mode $low 0 $tstep 1 1G "" > core_$mode.sp
+  run_deck core_$mode.sp core_$mode.log
+  block_deck wake $mode $low 1 1 $tend 1k "$pins" > wake_$mode.sp
+  run_deck wake_$mode.sp wake_$mode.log
+}
+
+# settle_full's or settle_low's deck at this corner
+run_tran() {
+  local mode=$1
+  {
+    echo "settle_$mode  Towpath-MDAC 1.6 V step settling, transistors"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include std_cells.spice"
+    echo ".include $root/build/tp_seq.spice"
+    echo ".include $root/cells/tp_sc.spice"
+    echo ".include $root/cells/towpath_mdac.spice"
+    grep -E '^\.param ' "$root/benches/settle_$mode.sp" | grep -vE '^\.param (vdd|iref_scale) '
+    echo ".include $root/benches/settle_body.inc"
+    echo ".end"
+  } > settle_$mode.sp
+  run_deck settle_$mode.sp settle_$mode.log
+}
+
+# ---- Runs --------------------------------------------------------------------------------
+# Both modes' block decks and the two transistor decks run side by side, so
+# at most one whole-stage deck runs at a time in each corner.
+run_blocks full & full_pid=$!
+run_blocks low & low_pid=$!
+{ run_tran full && run_tran low; } & tran_pid=$!
+status=0
+for pid in $full_pid $low_pid $tran_pid; do
+  wait $pid || status=1
+done
+[ "$status" -eq 0 ] || fail "a deck failed (see the messages above)"
+
 params=()
 for mode in full low; do
-  low=0; tstep=100n; tend=300n
-  [ "$mode" = low ] && { low=1; tstep=400n; tend=1200n; }
-  block_deck core $mode $low 0 $tstep 1 "vcm vbcm 1" > core_$mode.sp
-  run_deck core_$mode.sp core_$mode.log
-  hold=$(figure core_$mode.log vcm_hold_v) || exit 1
-  block_deck wake $mode $low 1 1 $tend "value = { $hold }" > wake_$mode.sp
-  run_deck wake_$mode.sp wake_$mode.log
   for name in a0_db fb fu_hz pm_deg sr_up sr_dn vn_rms; do
     value=$(figure core_$mode.log $name) || exit 1
     echo "${mode}_$name = $value"
@@ -116,6 +160,11 @@ for mode in full low; do
     echo "${mode}_$name = $value"
     params+=("+${mode}_$name=$value")
   done
+done
+for mode in full low; do
+  value=$(figure settle_$mode.log t_settle_ns) || exit 1
+  echo "t_tran_${mode}_ns = $value"
+  declare "t_tran_$mode=$value"
 done
 
 # ---- Model through the 1.6 V steps, noise off -------------------------------------------
@@ -162,26 +211,6 @@ for mode in full low; do
   value=$(figure model_settle_$mode.log t_settle_ns) || exit 1
   echo "t_model_${mode}_ns = $value"
   declare "t_model_$mode=$value"
-done
-
-# ---- Transistors: settle_full's deck at this corner ------------------------------------
-for mode in full low; do
-  {
-    echo "settle_$mode  Towpath-MDAC 1.6 V step settling, transistors"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include std_cells.spice"
-    echo ".include $root/build/tp_seq.spice"
-    echo ".include $root/cells/tp_sc.spice"
-    echo ".include $root/cells/towpath_mdac.spice"
-    grep -E '^\.param ' "$root/benches/settle_$mode.sp" | grep -vE '^\.param (vdd|iref_scale) '
-    echo ".include $root/benches/settle_body.inc"
-    echo ".end"
-  } > settle_$mode.sp
-  run_deck settle_$mode.sp settle_$mode.log
-  value=$(figure settle_$mode.log t_settle_ns) || exit 1
-  echo "t_tran_${mode}_ns = $value"
-  declare "t_tran_$mode=$value"
 done
 
 # ---- Agreement -----------------------------------------------------------------------------

@@ -4,10 +4,10 @@
 * Four unit capacitors from each summing node to a drive source, Cf across
 * the amplifier and the next stage's 300 fF. The including deck sets lowmode,
 * tstep (the drive's step times), wake (1 holds bias_pd high until trel) and
-* tend, and holds each CMFB sense capacitor at its phase-1 charge (a source in
-* series with a noiseless 1 Gohm from the sense net to each output, 60 us with
-* the sense capacitors), because it alone knows the net's name in the
-* extracted core.
+* tend, and holds each CMFB sense capacitor at its phase-1 charge vcm - vbcm
+* (a source in series with a noiseless 1 Gohm from the sense net to each
+* output, 60 us with the sense capacitors), because it alone knows the net's
+* name in the extracted core.
 
 * ---- Supplies, references, bias ----------------------------------------------------
 vdda     vdda    0  {vdd}

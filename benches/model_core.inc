@@ -1,9 +1,8 @@
 * ==============================================================================
 * model_core.inc  loop gain, noise and slew of the core in phase 2
 * ==============================================================================
-* Follows model_block.inc with wake = 0. Prints vcm_hold_v (vcm - vbcm, the
-* sense capacitors' charge), fb, a0_db, fu_hz, pm_deg, pm_cm_deg, vn_rms (V),
-* sr_up and sr_dn (V/s).
+* Follows model_block.inc with wake = 0. Prints fb, a0_db, fu_hz, pm_deg,
+* pm_cm_deg, vn_rms (V), sr_up and sr_dn (V/s).
 
 .csparam tstop = {3*tstep}
 .csparam tstepv = {tstep}
@@ -17,8 +16,6 @@ if abs(core_vod) > 1m
   echo "error: model_core: $&core_vod V across the outputs at the held point"
   set failed = 1
 end
-let vcm_hold_v = v(vcm) - v(vbcm)
-echo "vcm_hold_v = $&vcm_hold_v"
 
 * ---- Loop gain ---------------------------------------------------------------------
 set a0min = 1000

@@ -2,9 +2,9 @@
 * model_wake.inc  supply current of the core block after power-down
 * ==============================================================================
 * Follows model_block.inc with wake = 1, so the .op is the power-down state
-* and bias_pd falls at trel, with phase 2 held. The sense capacitors are held
-* at the charge that the awake core deck found (vcm - vbcm), because vbcm
-* itself is down in power-down. Prints t_wake and tau_wake (s).
+* and bias_pd falls at trel. The including deck holds the outputs, the sense
+* net and the summing nodes as the wake count's phase 1 does. Prints t_wake
+* and tau_wake (s).
 
 .csparam trelv = {trel}
 .csparam tendv = {tend}
