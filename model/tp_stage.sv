@@ -13,7 +13,9 @@
 // 0 until t_wake after bias_pd falls, then 1 - exp(-(t - t_rel - t_wake) / tau_wake).
 // So v settles to vt T0 / (1 + T0), the static gain error, slewing first
 // where the step is large. wu and p2 are the two-pole loop with the measured
-// crossover fu and phase margin pm: p2 = wc tan(pm), wu = wc sqrt(1 + (wc/p2)^2).
+// crossover fu and phase margin pm: p2 = wc tan(pm), wu = wc sqrt(1 + (wc/p2)^2),
+// with pm taken as at most 89 deg (a phase margin of 90 deg or more, which the
+// Miller zero gives, leaves a one-pole loop).
 // Each phase 2 adds one output noise sample of rms vn to vt.
 //
 // Phase 1 samples vin and shorts the amplifier (v = y = 0); with neither phase
@@ -37,7 +39,7 @@ module tp_stage (
     localparam real Gain   = 4.0;     // 4 Cu / Cf
     localparam real Pi     = 3.141592653589793;
     localparam real StepNs = 0.005;   // integration step, a fraction of 1/p2
-    localparam real Quiet  = 1e-9;    // V, state held once this close to final
+    localparam real Quiet  = 1e-6;    // V, a thousandth of the settling band
 
     // ---- Parameters, [0] full mode, [1] low-power mode -------------------------
     // Model bench at tt (signoff sim signoff/towpath.toml model --corner tt)
@@ -151,7 +153,7 @@ module tp_stage (
             if (slope < -limit_dn) slope = -limit_dn;
             y = y + slope * StepNs;
             v = v + (y - v) * (1.0 - $exp(-a * p2r * StepNs));
-            if (a > 0.999999 && $abs(v - target(m)) < Quiet && $abs(y - v) < Quiet)
+            if ($abs(v - target(m)) < Quiet && $abs(y - v) < Quiet)
                 settled = 1'b1;
         end else begin
             @(p1, p2, bias_pd, lowp, k, vref, vin, settled);
