@@ -27,6 +27,7 @@ generated:
 	diff -u benches/held_nodes.inc build/generated/held_nodes.inc
 
 include mk/seq.mk
+include mk/model.mk
 
 # ---- Layout of the amplifier core ------------------------------------------------------
 # LVS compares against the schematics without their estimated wire loads (cw lines).
@@ -54,7 +55,7 @@ cases:
 signoff: build
 	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
 
-test: build generated cases seq-test signoff
+test: build generated cases seq-test model-records-test signoff
 
 # ---- Corner crossings, outside CI: writes doc/crossings.rst ---------------------------
 crossings: build
