@@ -2,7 +2,7 @@
 # ==============================================================================
 # run_model_params.sh  known-answer tests of mk/model_params.sh
 # ==============================================================================
-# Each log in tests/model_params opens with "# expect: FILE", the exact output
+# Each log in tests/cases/model_params opens with "# expect: FILE", the exact output
 # that the parser must print, or "# expect: error TEXT", a refusal whose
 # message holds TEXT.
 set -u
@@ -12,7 +12,7 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
 passed=0 failed=0
-for log in "$here"/model_params/*.log; do
+for log in "$here"/cases/model_params/*.log; do
   name=$(basename "$log" .log)
   expect=$(sed -n '1s/^# expect: *//p' "$log")
   "$parser" "$log" > "$work/out" 2> "$work/err"
@@ -30,7 +30,7 @@ for log in "$here"/model_params/*.log; do
         sed 's/^/  /' "$work/err"; failed=$((failed + 1))
       fi ;;
     *)
-      if [ "$code" -eq 0 ] && diff -u "$here/model_params/$expect" "$work/out" > "$work/diff"; then
+      if [ "$code" -eq 0 ] && diff -u "$here/cases/model_params/$expect" "$work/out" > "$work/diff"; then
         echo "pass $name: $(wc -l < "$work/out") parameters"; passed=$((passed + 1))
       else
         echo "FAIL $name: exit $code"
