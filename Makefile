@@ -27,6 +27,7 @@ generated:
 	diff -u benches/held_nodes.inc build/generated/held_nodes.inc
 
 include mk/seq.mk
+include mk/plots.mk
 
 # ---- Layout of the amplifier core ------------------------------------------------------
 # LVS compares against the schematics without their estimated wire loads (cw lines).
