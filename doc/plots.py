@@ -355,10 +355,10 @@ def plot_wake(sim, bench, footer, path):
     bottom.plot([first_ns, later_ns], [v_first, v_later], "o", color=ORANGE, markersize=4,
                 label=f"first and fourth conversion, {err_mv:.3f} mV apart")
     bottom.set_ylabel("outp - outn (V)")
-    bottom.set_ylim(-1.0, 1.0)
+    bottom.set_ylim(-0.3, 1.0)
     bottom.set_xlim(after[0], after[-1])
     bottom.set_xlabel("time after pd release (ns)")
-    bottom.legend(loc="lower right")
+    bottom.legend(loc="upper left")
     for axis in (top, bottom):
         axis.axvline(0, color="k", linestyle=":", linewidth=1)
         axis.axvline(t_ready, color=BLUE, linestyle=":", linewidth=1)
