@@ -28,6 +28,7 @@ generated:
 
 include mk/seq.mk
 include mk/model.mk
+include mk/plots.mk
 
 # ---- Layout of the amplifier core ------------------------------------------------------
 # LVS compares against the schematics without their estimated wire loads (cw lines).
