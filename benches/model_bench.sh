@@ -137,16 +137,18 @@ run_tran() {
 }
 
 # ---- Runs --------------------------------------------------------------------------------
-# Both modes' block decks and the two transistor decks run side by side, so
-# at most one whole-stage deck runs at a time in each corner.
+# The two modes' block decks (0.8 GB each) run side by side, then the two
+# transistor decks (2 GB each) one at a time, so a corner never holds more
+# than one whole-stage run's memory.
 run_blocks full & full_pid=$!
 run_blocks low & low_pid=$!
-{ run_tran full && run_tran low; } & tran_pid=$!
 status=0
-for pid in $full_pid $low_pid $tran_pid; do
+for pid in $full_pid $low_pid; do
   wait $pid || status=1
 done
-[ "$status" -eq 0 ] || fail "a deck failed (see the messages above)"
+[ "$status" -eq 0 ] || fail "a block deck failed (see the messages above)"
+run_tran full
+run_tran low
 
 params=()
 for mode in full low; do
@@ -219,5 +221,5 @@ awk -v mf="$t_model_full" -v tf="$t_tran_full" -v ml="$t_model_low" -v tl="$t_tr
   printf "err_full_pct = %.3f\n", ef
   printf "err_low_pct = %.3f\n", el
   ef = ef < 0 ? -ef : ef; el = el < 0 ? -el : el
-  printf "settle_err_pct = %.3f\n", ef > el ? ef : el
+  printf "settle_err_pct = %.3f\n", (ef > el ? ef : el)
 }'

@@ -25,7 +25,10 @@ telescopic cascode with an NMOS input pair and a tail split into a fixed part
 and a part driven by a switched-capacitor common-mode loop. Each output has a
 PMOS common-source stage with an NMOS current-source load and Miller Rc-Cc
 compensation. A mode pin divides every current by four for 5 MS/s operation,
-and pd cuts the reference and clamps every bias gate to its off rail.
+and pd cuts the reference and clamps every bias gate to its off rail. A
+synthesised sequencer brings the stage from power-down to a ready flag, and a
+real-number model of the closed loop (section 6) stands in for the
+transistors in logic simulation and in records too long for SPICE.
 
 2. Ports
 --------
@@ -97,6 +100,20 @@ on the bottom plates. Phase 2 rises at least 1 ns after clk falls and falls
 within about 0.7 ns of the next rising clk edge. The residue is valid at the
 fall of phase 2, where the next stage samples it.
 
+The figures below show the output after each 1.6 V step of the settling
+benches, with the error from its final value against the 1 mV band.
+
+.. figure:: settle_full.png
+
+   Full mode: settling after the rising and the falling 1.6 V step, from
+   ``make plots`` (bench settle_full, tt, tp_core extracted with capacitance
+   only, other blocks schematic; the commit is printed under the plot).
+
+.. figure:: settle_low.png
+
+   Low-power mode: the same steps, from ``make plots`` (bench settle_low, tt,
+   extracted tp_core).
+
 3.2 Decision timing
 ~~~~~~~~~~~~~~~~~~~
 
@@ -130,6 +147,12 @@ stages drive the outputs against the closed precharge switches, which draws
 up to 1.6 mA (2.3 mA at ff_hot) from the vcm reference for those few
 nanoseconds of each wake-up.
 
+.. figure:: wake.png
+
+   Wake-up from zero bias in full mode: pd, ready and the output, with the
+   release-to-ready time and the first and fourth conversions' read points,
+   from ``make plots`` (bench wake, tt, extracted tp_core).
+
 3.4 Mode changes
 ~~~~~~~~~~~~~~~~
 
@@ -142,72 +165,29 @@ mode already high takes one period more than in full mode.
 4. Characteristics
 ------------------
 
-The characteristics below come from the signoff run of commit d6369d9 made by
-.ci/run on a clean clone, 2026-12-26, at the corners of section 6, with
-tp_core simulated from its extracted layout. Each is the worst over the
-corners. Rows that are not met yet are marked, and are listed in
-signoff/pending.
+The stage is judged by the sign-off command at the five corners of section 8.
+The table below gives each row of the specification and of the project at
+every corner. A row that stands in signoff/pending is still open and says so
+in the README. The noise rows are estimates from .noise of the held phase 2,
+because ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
-.. list-table::
-   :header-rows: 1
+.. include:: characteristics.rst
 
-   * - Parameter
-     - Condition
-     - Limit
-     - Result
-   * - Residue error, offset removed
-     - full mode, 20 MS/s, tt
-     - 3.5 mV
-     - 0.56 mV
-   * - Residue error, offset removed
-     - every corner
-     - 3.5 mV
-     - 0.91 mV at ss_hot
-   * - Residue error, 8 mismatch samples
-     - tt and ss_cold
-     - 3.5 mV
-     - 2.32 mV at ss_cold
-   * - 1 mV settling after a 1.6 V step
-     - full mode
-     - 20 ns
-     - 19.65 ns at ss_hot
-   * - 1 mV settling after a 1.6 V step
-     - low-power mode
-     - 80 ns
-     - 59.4 ns at ss_cold
-   * - Open-loop gain, gain error, phase margins
-     - full / low-power mode
-     - 66 dB, 0.3 %, 55 deg, 45 deg
-     - 84.0 dB, 0.038 %, 87.3 deg, 61.1 deg / 81.4 dB, 0.050 %, 75.2 deg,
-       54.9 deg
-   * - Power-down release to ready
-     - full mode
-     - 250 ns
-     - 175.4 ns
-   * - First conversion after ready
-     - 20 ns into phase 2
-     - 1 mV
-     - 0.33 mV
-   * - Integrated output noise, estimate from .noise
-     - 85 C, full / low-power mode
-     - 500 uV
-     - 453.9 / 437.6 uV
-   * - Supply power
-     - full mode, tt
-     - 4 mW
-     - 3.874 mW
-   * - Supply power
-     - low-power mode, tt (stretch)
-     - 0.6 mW
-     - 0.992 mW (unmet)
-   * - Power-down supply current
-     - ff_hot, reference excluded
-     - 2 uA
-     - 0.32 uA
-   * - Input-referred offset sigma
-     - 30 mismatch samples, tt (stretch)
-     - 3 mV
-     - 2.51 mV
+The loop gains behind the stability rows are shown below at the held k = 0
+point (zero output), where the margins are within a degree of the worst
+point of the row.
+
+.. figure:: loop_full.png
+
+   Full mode: differential and common-mode return ratios with their
+   crossovers and phase margins, from ``make plots`` (bench loop_full, held
+   k = 0 point, tt, extracted tp_core).
+
+.. figure:: loop_low.png
+
+   Low-power mode: the same, from ``make plots`` (bench loop_low, held k = 0
+   point, tt, extracted tp_core).
 
 5. Blocks
 ---------
@@ -377,8 +357,46 @@ the tail. The tail is the device that leaves saturation first as the summing
 nodes fall. The same run gives 89.2 dB of open-loop gain and a unity-gain
 frequency of 1363 MHz with the phase-2 load.
 
-5.3 Layout of tp_core
-~~~~~~~~~~~~~~~~~~~~~
+6. Real-number model
+--------------------
+
+model/tp_stage.sv is a real-number SystemVerilog model of the closed-loop
+stage. With y the output of the Miller integrator, v the differential output
+and vt = 4 vin - k vref the ideal residue, it integrates
+
+    dy/dt = a (wu (vt - v) - (wu / T0) y),   limited to +sr_up and -sr_dn,
+    dv/dt = a p2 (y - v),
+
+in 5 ps steps during phase 2, where T0 = A0 F is the loop gain at DC, so the
+output settles to vt T0 / (1 + T0) with the static gain error. wu and p2 are
+the two-pole loop with the measured crossover fu and phase margin pm
+(p2 = wc tan(pm), wu = wc (1 + (wc / p2)^2)^0.5, pm taken as at most 89 deg).
+After bias_pd falls, the bias share a is 0 for t_wake and then approaches 1
+as 1 - exp(-t / tau_wake). Phase 1 samples vin and resets y and v, and each
+phase 2 adds one output noise sample of rms vn from a seeded generator.
+
+The model bench (benches/model_bench.sh) takes every parameter at each
+corner from block decks of tp_core and tp_bias (extracted tp_core): A0, F,
+fu, pm and the noise from the held phase 2 with its capacitor network
+(Tian probes and .noise), the slew rates from the 20 % to 60 % slope of
+1.6 V steps of the same block, and t_wake and tau_wake from its supply
+current after a release from power-down, with the outputs and summing
+nodes held as the wake count holds them. The model then runs the steps of
+settle_full and settle_low, its output is measured by the same 1 mV
+settling measure, and the transistors of settle_full and settle_low run at
+the same corner. The table below gives the parameters and both settling
+times at every corner.
+
+.. include:: model_parameters.rst
+
+The sequencer testbench runs tp_seq around the model (section 8), and
+``make model-records`` runs the model over the whole input range and a long
+record of conversions at one corner, outside CI (doc/model_records.rst). The
+model holds no common mode, so the common-mode loop and its precharge are
+judged on the transistors alone.
+
+7. Layout of tp_core
+--------------------
 
 tp_core (tp_ota1, tp_ota2, tp_cmfb and the phase-1 shorts with their
 bootstrapped switches) is drawn by layout/tp_core.py, a klayout.db script
@@ -391,8 +409,12 @@ in its own guard ring. Each bootstrapped switch is one compact group, its
 NMOS row under the PMOS row of the same gates in signal order, so that every
 internal net is wired inside the group (design failures, section 1.13). The
 groups are placed in rows with the wiring in met3 channels between them, and
-every port is labelled on metal in the top cell. The picture
-doc/tp_core_layout.png is written from the drawing by ``make layout-png``.
+every port is labelled on metal in the top cell.
+
+.. figure:: tp_core_layout.png
+
+   tp_core as drawn by layout/tp_core.py, written by ``make layout-png``
+   (which ``make plots`` runs).
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
 in the CI run of commit d6369d9.
@@ -413,10 +435,10 @@ in the CI run of commit d6369d9.
    * - Open-loop gain and unity-gain frequency, extracted, phase-2 load
      - 89.2 to 90.1 dB and 735 to 843 MHz over tt, ss_cold and ff_hot
 
-6. Verification
+8. Verification
 ---------------
 
-Every figure in section 4 comes from the sign-off command's run of the
+Every figure in sections 4 and 6 comes from the sign-off command's run of the
 configurations signoff/towpath.toml and signoff/tp_core.toml at the five
 corners of the specification: tt (1.8 V, 27 C), ss_cold (1.7 V, -40 C),
 ss_hot (1.7 V, 85 C), ff_hot (1.9 V, 85 C) and ff_cold (1.9 V, -40 C).
@@ -441,22 +463,18 @@ It runs on the RTL and on the synthesised gate netlist, and checks that:
 A release followed by a new pd or a mode change before ready rises fails
 only if ready was already late, because the wake count starts again.
 
-Three planted faults are run by the sign-off command on a copy of the
+Four planted faults are run by the sign-off command on a copy of the
 project. One shortens a device of the NMOS cascode bias in tp_bias, which the
 core's open-loop gain row must catch. Another wires one input-pair finger's
 gate to the other side in the layout script, which LVS must catch. The third
-ends the sequencer's common-mode precharge at the edge where ready rises
-instead of one period before it, which the sequencer bench's row must catch.
+draws the diode that sets the output stages' current at twice its width, so
+the output stages run at half their current and the slew rate that the model
+takes falls, which settle_full must catch. The fourth ends the sequencer's
+common-mode precharge at the edge where ready rises instead of one period
+before it, which the sequencer bench's row must catch.
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
 doc/crossings.rst.
 
-The following are not built yet, and are listed in signoff/pending with
-every row still missed:
-
-- the real-number model and its comparison with the transistors,
-- the planted circuit fault aimed at a figure of the model.
-
-The noise figures are estimates from .noise of the held phase 2, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient.
+Every part of the specification is built. The rows still open are listed in
+signoff/pending with their reasons and in the README.

@@ -228,3 +228,49 @@ the specification was eased by any fix.
      - clkgen_unit seeds its operating point with the all-phases-off state it
        starts in.
      - clkgen_unit
+   * - R12
+     - The latch in tp_sc closes three inverters after clk rises, while phase
+       2 falls 0.47 to 0.82 ns after it, so a decision that changes on the
+       rising clk edge reaches the capacitors (residue_full at tt with every
+       decision reset on that edge: 25.97 mV).
+     - high
+     - open
+     - none yet (signoff/pending)
+   * - R13
+     - At the fall of phase 2 the output common mode drifts from vcm by +14
+       to +147 mV over the eight conversions of residue_full at tt, and is
+       still rising at the eighth. The CMFB refresh plates carry 34 to 41 fF
+       of wiring against Cr = 15 fF.
+     - high
+     - open
+     - none yet (signoff/pending)
+   * - R14
+     - The off pull-down cascodes of tp_bootsw see the boosted gate while
+       their sources float: 2.055 V across a pair at ss, 1.9 V, -40 C
+       (bootsw_unit, outside CI). boot_stress judges the main switch alone.
+     - medium
+     - open
+     - none yet (signoff/pending)
+   * - R15
+     - settle_full refuses a step whose final value is more than 10 mV from
+       +-0.8 V, and a mismatch offset moves both final values, so the bench
+       cannot run over mismatch (three of eight samples refused at ss_hot).
+     - medium
+     - open
+     - none yet (signoff/pending)
+   * - R16
+     - While pre is high nothing holds the first-stage outputs' common mode
+       once the wake-up ties let go: they rest at 1.515 V against 0.83 V in
+       conversion, and the outputs dip from 0.88 to 0.555 V when pre falls
+       (wake_short_high at tt).
+     - medium
+     - open
+     - none yet (signoff/pending)
+   * - M1
+     - The sequencer's bench judged tp_seq against a phase generator alone,
+       so nothing showed that the stage is settled when ready rises.
+     - medium
+     - The bench drives the real-number model, whose parameters the model
+       bench takes from block decks at each corner, and checks every
+       residue taken with ready high and every release against 250 ns.
+     - seq_bench (logic_bench), model (model_settle)

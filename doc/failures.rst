@@ -740,3 +740,100 @@ hand rerun at ss_cold shows the gate at 1.51 V within 1 ns, d rising 3.1 to
 outputs within 0.4 mV of each other when p1 falls. The delay nets still carry
 6 to 9 fF and top and bot about 24 fF, so step 2 still starts about 2 ns later
 than the cell is sized for.
+
+1.14 Model block deck latched with its outputs at 0 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first block deck of the model bench (tp_core and tp_bias with the
+phase-2 capacitor network, ``signoff sim signoff/towpath.toml model --corner
+tt``) closed its loop at DC through noiseless 1 Gohm paths, one across each
+Cf and one from each summing node to vcmi. Its .op, printed in full, put both
+outputs at 0.8 uV and both summing nodes at 0.469 V, half of vcmi, so the
+input pair was cut off and the loop gain read -145 dB at 10 kHz. The DC path
+from the outputs carries their common mode onto the summing nodes, and the
+state with the outputs low and the input pair off holds itself.
+
+The DC loop is now closed by a servo that sets each summing node to vcmi
+plus half the output difference, which acts on the difference alone. The
+same deck then gives 87.7 dB of open-loop gain, 89.8 MHz and 90.0 deg at
+tt, against 88.8 MHz and 90.5 deg for the whole stage's held k = 0 point.
+
+1.15 Model block transients stopped at their first step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the servo and the CMFB sense holds in series with 1 GH, as in core_ol,
+the transient of the block deck stopped with "timestep too small" at its
+first step (1e-16 s) at tt, and with 1 kohm added in series at ss_hot
+(an output PMOS body), ss_cold in low-power mode (vbcp) and at 30 ns at
+ff_hot (the hold node). The runs stopped before any waveform could be
+read, so the cause was not found. The holds and the servo are now noiseless
+1 Gohm resistors: with about 1.2 pF on a summing node and 60 fF on a sense
+capacitor they act below 130 Hz and 3 kHz, far below the loop's crossover,
+and the .ac figures moved by less than 0.01 % (67.448 against 67.451 MHz of
+crossover at ss_hot). Every corner's transient then ran.
+
+1.16 Model wake-up deck woke with its input pair cut off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first wake-up deck released bias_pd with phase 2 held and the sense
+capacitors at their awake charge. The waveforms of the tt run, saved with
+the supply current, the outputs, the summing nodes and the bias lines, show
+the outputs at vdda in power-down, kicked to 2.33 V as the output stages'
+bias came up at 88 ns, then falling through 1 V at 178 ns while Cf pulled
+the summing nodes to -0.23 V. The core then rested with both outputs at 0 V
+and 0.33 mA of supply current against 1.94 mA. The wake count never shows
+this state, because it holds phase 1 with the outputs precharged to vcm and
+the summing nodes at vcmi.
+
+The deck now holds the outputs at vcm, the sense net at vbcm and the summing
+nodes at vcmi through 1 kohm, as the precharge and sampling switches do in
+the wake count. Its supply current at tt then rises smoothly, with vbn2 (the
+output loads' bias) the slowest line at about 40 ns, and reaches 1.94 mA at
+300 ns. The wake-up measure first took the first crossings of 50 % and 90 %
+of the final current, and in low-power mode it gave t_wake = 0.09 ns and
+tau_wake = 35 ps at ff_cold, because the current at the release already
+exceeds half its small final value. It now takes the last times at which the
+current is 50 % and 10 % away from its final value, and a test case with a
+5 mA spike at the release keeps the known answer. The deck runs 600 ns in
+full mode and 2.4 us in low-power mode, because vbn2 is still rising at
+300 ns.
+
+1.17 Model settling 15.8 % fast in low-power mode at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/towpath.toml model -j 5`` on commit 8c2cfbe gave the
+1 mV settling times below (model against transistors, ns). The ff_cold run
+was killed (exit 137) while fifteen ngspice runs shared the machine, so it
+gave no figure.
+
+=======  =============  ==============
+Corner   Full mode      Low-power mode
+=======  =============  ==============
+tt       14.48 / 14.75  35.95 / 40.36
+ss_cold  16.76 / 16.02  50.07 / 59.44
+ss_hot   19.01 / 19.65  47.40 / 46.83
+ff_hot   12.34 / 12.62  27.49 / 28.65
+=======  =============  ==============
+
+The tt low-power step of settle_low, rerun with the output saved, slews at
+0.072 V/ns until it is 74 mV from its final value (22 ns after the edge),
+overshoots by 75 mV at 25 ns and rings down by one e-fold in about 3.4 ns,
+1.1 mV at 40 ns. The model leaves its slew 0.39 V from the final value
+(sr/wu) and approaches without overshoot, 0.13 mV at 40 ns. The core block
+deck at ss_cold, rerun with its output saved, overshoots by 158 mV after the
+same step, so the overshoot comes from the core and its load, not from the
+switches or the clock. The attempts, each run with the parameters of that
+run through model variants made for the purpose:
+
+1. Slew limit on the Miller integrator (the model as it stands): worst
+   15.8 % (ss_cold, low-power mode), every other place within 11 %.
+2. Slew limit on the output instead, so the integrator winds up while the
+   output slews: 17.98 ns at tt in full mode (+22 %) and 107.2 ns at
+   ss_cold in low-power mode (+80 %).
+3. Both limits, the integrator's at K times the output's: worst +27.8 %
+   (ss_hot, low) for K = 1.5, +38.6 % for K = 2 and +56 % for K = 3.
+
+No fixed ratio of the two limits follows the corners, so the first form
+stays and model_settle stays in signoff/pending. The overshoot suggests an
+output stage whose gain falls as it slews, which a block deck of the output
+stage's current during the step would give.

@@ -42,16 +42,17 @@ module tp_stage (
     localparam real Quiet  = 1e-6;    // V, a thousandth of the settling band
 
     // ---- Parameters, [0] full mode, [1] low-power mode -------------------------
-    // Model bench at tt (signoff sim signoff/towpath.toml model --corner tt)
-    real a0_db    [2] = '{84.0, 81.4};        // dB    open-loop DC gain, loop .ac of the core block
-    real fb       [2] = '{0.165, 0.165};      //       feedback factor, same .ac
-    real fu_hz    [2] = '{130e6, 33e6};       // Hz    loop crossover, same .ac
-    real pm_deg   [2] = '{87.0, 75.0};        // deg   loop phase margin, same .ac
-    real sr_up    [2] = '{0.30e9, 0.075e9};   // V/s   differential slew, rising 1.6 V step, core transient
-    real sr_dn    [2] = '{0.30e9, 0.075e9};   // V/s   differential slew, falling 1.6 V step, same run
-    real vn_rms   [2] = '{450e-6, 430e-6};    // V     output noise of one conversion, core .noise
-    real t_wake   [2] = '{20e-9, 40e-9};      // s     bias delay after bias_pd falls, wake transient
-    real tau_wake [2] = '{10e-9, 20e-9};      // s     bias time constant after that delay, same run
+    // Defaults: the model bench at tt on the extracted core, commit 8c2cfbe
+    // (signoff sim signoff/towpath.toml model --corner tt)
+    real a0_db    [2] = '{87.71, 84.18};      // dB    open-loop DC gain, loop .ac of the core block
+    real fb       [2] = '{0.1627, 0.1645};    //       feedback factor, same .ac
+    real fu_hz    [2] = '{89.84e6, 29.35e6};  // Hz    loop crossover, same .ac
+    real pm_deg   [2] = '{90.03, 75.36};      // deg   loop phase margin, same .ac
+    real sr_up    [2] = '{302.7e6, 72.66e6};  // V/s   differential slew, rising 1.6 V step, core transient
+    real sr_dn    [2] = '{308.5e6, 74.39e6};  // V/s   differential slew, falling 1.6 V step, same run
+    real vn_rms   [2] = '{403.9e-6, 380.7e-6};// V     output noise of one conversion, core .noise
+    real t_wake   [2] = '{60.5e-9, 92.0e-9};  // s     supply current's delay after bias_pd falls, wake transient
+    real tau_wake [2] = '{58.8e-9, 167.8e-9}; // s     its time constant after that delay, same run
     int  seed         = 1;                    //       noise generator
 
     // ---- State ---------------------------------------------------------------
