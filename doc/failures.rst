@@ -798,21 +798,21 @@ current is 50 % and 10 % away from its final value, and a test case with a
 full mode and 2.4 us in low-power mode, because vbn2 is still rising at
 300 ns.
 
-1.17 Model settling 15.8 % fast in low-power mode at ss_cold
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+1.17 Model settling 16.4 % fast in low-power mode at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/towpath.toml model -j 5`` on commit 8c2cfbe gave the
-1 mV settling times below (model against transistors, ns). The ff_cold run
-was killed (exit 137) while fifteen ngspice runs shared the machine, so it
-gave no figure.
+The model bench in the CI run of commit a0b090f gave the 1 mV settling
+times below (model against transistors, ns). The cold corners miss the 15 %
+of model_settle in low-power mode, and every other place is within 11 %.
 
 =======  =============  ==============
 Corner   Full mode      Low-power mode
 =======  =============  ==============
 tt       14.48 / 14.75  35.95 / 40.36
 ss_cold  16.76 / 16.02  50.07 / 59.44
-ss_hot   19.01 / 19.65  47.40 / 46.83
+ss_hot   19.00 / 19.65  47.40 / 46.83
 ff_hot   12.34 / 12.62  27.49 / 28.65
+ff_cold  11.04 / 10.77  29.20 / 34.92
 =======  =============  ==============
 
 The tt low-power step of settle_low, rerun with the output saved, slews at
@@ -822,11 +822,14 @@ overshoots by 75 mV at 25 ns and rings down by one e-fold in about 3.4 ns,
 (sr/wu) and approaches without overshoot, 0.13 mV at 40 ns. The core block
 deck at ss_cold, rerun with its output saved, overshoots by 158 mV after the
 same step, so the overshoot comes from the core and its load, not from the
-switches or the clock. The attempts, each run with the parameters of that
-run through model variants made for the purpose:
+switches or the clock. The attempts below ran the model, and two variants of it made for the
+purpose, with the parameters of ``signoff sim signoff/towpath.toml model
+-j 5`` on commit 8c2cfbe, which equal the CI run's at tt, ss_cold, ss_hot
+and ff_hot (that run gave no ff_cold figure, its transistor deck killed with
+exit 137 while fifteen ngspice runs shared the machine):
 
 1. Slew limit on the Miller integrator (the model as it stands): worst
-   15.8 % (ss_cold, low-power mode), every other place within 11 %.
+   15.8 % at ss_cold in low-power mode, and 16.4 % at ff_cold in the CI run.
 2. Slew limit on the output instead, so the integrator winds up while the
    output slews: 17.98 ns at tt in full mode (+22 %) and 107.2 ns at
    ss_cold in low-power mode (+80 %).
