@@ -32,7 +32,7 @@ MODEL_NAMES = [
 ]
 # Every deck that holds tp_core simulates its extraction; signoff marks such a
 # row schematic all the same, because tp_bias, tp_sc and tp_clkgen are not drawn.
-VIEWS = {"clkgen_unit": "schematic", "seq_bench": "logic", "seq_flow": "routed", "model": "model"}
+VIEWS = {"clkgen_unit": "schematic", "seq_bench": "logic", "seq_flow": "routed", "model": "model", "tp_core": "layout"}
 
 
 def fail(message):
@@ -79,6 +79,8 @@ def read_values(run):
             fail(f"{path} has the columns {reader.fieldnames}")
         for line in reader:
             corner = re.split(r"[ ,]", line["where"].strip())[0]
+            if line["where"] == "the bounding box of tp_core":
+                corner = "tt"
             if corner not in CORNERS:
                 fail(f"{path}: row {line['row']} at unknown place {line['where']!r}")
             entry = found.setdefault(line["row"], {"unit": line["unit"], "netlist": line["netlist"], "at": {}})

@@ -417,7 +417,7 @@ every port is labelled on metal in the top cell.
    (which ``make plots`` runs).
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
-in the CI run of commit d6369d9.
+in the CI run of commit a0b090f.
 
 .. list-table::
    :header-rows: 1
@@ -471,7 +471,10 @@ draws the diode that sets the output stages' current at twice its width, so
 the output stages run at half their current and the slew rate that the model
 takes falls, which settle_full must catch. The fourth ends the sequencer's
 common-mode precharge at the edge where ready rises instead of one period
-before it, which the sequencer bench's row must catch.
+before it, which the sequencer bench's row must catch. In the CI run of
+commit a0b090f every fault was caught: settle_full gave 21.7 to 40.6 ns
+against 20 ns with the output stages at half current, and the sequencer
+bench counted 213 failed checks with the early release.
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
 doc/crossings.rst.

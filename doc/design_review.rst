@@ -3,7 +3,7 @@
 .. ==============================================================================
 
 Towpath-MDAC design review
-=========================
+==========================
 
 1. Findings
 -----------
@@ -218,8 +218,11 @@ the specification was eased by any fix.
        layout, extraction and both configurations), of which the towpath
        rows took 2625 s. Most of that is now the long transients
        (residue_full with its 16 mismatch samples, mode_switch, offset with
-       its 30 samples, residue_low and settle_low). The aim of 30 minutes is
-       not met.
+       its 30 samples, residue_low and settle_low). The model bench, which
+       runs settle_full's and settle_low's decks again beside its block decks,
+       brought the CI run of commit a0b090f to 61.5 minutes, with 3255 s of
+       towpath rows and 356 s of faults. The aim of 30 minutes is not met
+       (open, signoff/pending).
      - the CI run time in the README
    * - R11
      - The phase generator's operating point converged only by the transient

@@ -9,7 +9,11 @@ side. It delivers Vres = 4·Vin − k·Vref to the next stage's sampling
 capacitors at 20 MS/s in full mode, or at 5 MS/s with every current divided by
 four in low-power mode. A switched-capacitor common-mode loop acts on the first
 stage's tail, a ratioed cascode bias takes a 20 µA reference, and a
-SystemVerilog sequencer brings the stage from power-down to a ready flag.
+SystemVerilog sequencer brings the stage from power-down to a ready flag. A
+real-number SystemVerilog model of the closed loop takes its parameters from
+block simulations at each corner and stands in for the transistors in the
+sequencer's testbench and in long records. The datasheet is
+doc/datasheet.rst.
 
 ## Block diagram
 
@@ -36,17 +40,18 @@ SystemVerilog sequencer brings the stage from power-down to a ready flag.
 
 ## Results
 
-The figures below come from the sign-off run of commit d6369d9 made by
-`.ci/run` on a clean clone (2026-12-26; 44.5 minutes in all on 8 cores, of
-which the towpath configuration's rows took 2625 s), at the five corners of
-the specification (tt, ss_cold, ss_hot, ff_hot, ff_cold), and the drawn
-core's figures from `signoff run signoff/tp_core.toml` in the same run. That
-run ended SIGNOFF OPEN on signoff/towpath.toml, with only the parts of the
-next step (the real-number model, its bench and two faults) open in
+The figures below come from the sign-off run of commit a0b090f made by
+`.ci/run` on a clean clone (2026-12-26; 61.5 minutes in all on 8 cores, of
+which the towpath configuration's rows took 3255 s and its faults 356 s), at
+the five corners of the specification (tt, ss_cold, ss_hot, ff_hot,
+ff_cold), and the drawn core's figures from `signoff run
+signoff/tp_core.toml` in the same run. That run ended SIGNOFF OPEN on
+signoff/towpath.toml, whose one failing item, model_settle, stands in
 `signoff/pending`, and SIGNOFF PASS on signoff/tp_core.toml. "Extracted"
-means that tp_core was simulated from its extracted layout (capacitance only)
-with the other blocks from their schematics. The real-number model is not
-built yet.
+means that tp_core was simulated from its extracted layout (capacitance
+only) with the other blocks from their schematics; "model" means the
+real-number model against those transistors. Every row at every corner is in
+datasheet section 4.
 
 | Row | Limit | Result | View | Status |
 |---|---|---|---|---|
@@ -62,19 +67,26 @@ built yet.
 | Output noise at 85 °C, full / low (estimate from .noise) | ≤ 500 µV | 414.3 to 453.9 µV / 392.9 to 437.6 µV | extracted | met |
 | Supply power, full mode, tt (power_full) | ≤ 4 mW | 3.874 mW | extracted | met |
 | Power-down current, ff_hot (power_down) | ≤ 2 µA | 0.32 µA | extracted | met |
-| Sequencer bench and reset test | 0 failures, 0 unknown | 0, 0 | logic | met |
+| Model's 1 mV settling against the transistors, both modes (model_settle) | ≤ 15 % | 1.9 to 4.7 % in full mode; 1.2 to 16.4 % in low-power mode (15.8 % at ss_cold, 16.4 % at ff_cold) | model | unmet, pending |
+| Sequencer bench around the model and reset test | 0 failures, 0 unknown | 0, 0 (618 residues within 1 mV, worst wake 174.8 ns) | logic | met |
 | Sequencer flow: violations, setup, hold slack | 0, ≥ 0, ≥ 0 | 0, 9.39 ns, 0.205 ns | routed | met |
 | Mode changes with their clock (project row) | ≤ 3.5 mV | 1.14 to 1.58 mV | extracted | met |
 | Short power-down, released with clk high / low (project rows) | ≤ 250 ns, ≤ 1 mV | 187.9 / 162.9 ns; 0.02 to 0.38 mV | extracted | met |
 | Bootstrapped gate over vdd, ff_hot (project row) | ≤ 1.0 | 0.970 | extracted | met |
-| Bootstrapped gate over vdd, low-power mode with its wake-up, every corner (residue_low) | ≤ 1.0 | 0.840 to 0.978 | extracted | met |
 | Phase generator: non-overlap, phase 2 width, set-up (project rows) | ≥ 0.5, ≥ 22.5, ≥ 1 ns | 0.63, 22.68, 1.78 ns | schematic | met |
 | Core open-loop gain with its phase-2 load (tp_core.toml) | ≥ 66 dB | 89.2 to 90.1 dB (735 to 843 MHz) | extracted | met |
 | Core DRC (Magic, KLayout), LVS, area | clean, match | clean, 503 devices and 22 ports, 108,316 µm² | layout | met |
-| Planted faults: bias length slip, input-pair finger gate swapped | caught | caught by core_a0 and by LVS | extracted, layout | met |
+| Planted faults: bias length slip, input-pair finger gate swapped (tp_core.toml) | caught | caught by core_a0 and by LVS | extracted, layout | met |
+| Planted faults: output-stage bias diode twice as wide, precharge released with ready (towpath.toml) | caught | caught by settle_full (21.7 to 40.6 ns) and by logic_bench (213 failures) | extracted, logic | met |
 | Low-mode power, tt (stretch) | ≤ 0.6 mW | 0.992 mW | extracted | unmet (stretch) |
+| Low-mode residue error, every corner (stretch) | ≤ 3.5 mV | 0.67 to 1.77 mV | extracted | met (stretch) |
 | Input-referred offset sigma, 30 samples (stretch) | ≤ 3 mV | 2.51 mV | extracted | met (stretch) |
-| Model settling against transistors (model_settle) | ≤ 15 % | not built | — | open |
+
+The low-power residue bench also prints the largest bootstrapped gate over
+vdd during its wake-up (0.840 to 0.978 in the run above), but no row gates
+it. The design review's open findings R10 and R12 to R16 (doc/design_review.rst)
+stand in `signoff/pending`, with the CI run time, which is over the aim of 30
+minutes.
 
 The main bench (`make`) prints the residue figures of eight conversions at
 20 MS/s at the typical corner.
