@@ -391,7 +391,8 @@ times at every corner.
 
 The sequencer testbench runs tp_seq around the model (section 8), and
 ``make model-records`` runs the model over the whole input range and a long
-record of conversions at one corner, outside CI (doc/model_records.rst). The
+record of conversions at one corner, outside CI, and writes them to the
+Towpath-MDAC real-number model records. The
 model holds no common mode, so the common-mode loop and its precharge are
 judged on the transistors alone.
 
@@ -477,7 +478,7 @@ against 20 ns with the output stages at half current, and the sequencer
 bench counted 213 failed checks with the early release.
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
-doc/crossings.rst.
+the Towpath-MDAC corner crossings.
 
 Every part of the specification is built. The rows still open are listed in
 signoff/pending with their reasons and in the README.

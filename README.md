@@ -12,8 +12,8 @@ stage's tail, a ratioed cascode bias takes a 20 µA reference, and a
 SystemVerilog sequencer brings the stage from power-down to a ready flag. A
 real-number SystemVerilog model of the closed loop takes its parameters from
 block simulations at each corner and stands in for the transistors in the
-sequencer's testbench and in long records. The datasheet is
-doc/datasheet.rst.
+sequencer's testbench and in long records. The Towpath-MDAC datasheet
+describes its use and gives every figure.
 
 ## Block diagram
 
@@ -84,7 +84,7 @@ datasheet section 4.
 
 The low-power residue bench also prints the largest bootstrapped gate over
 vdd during its wake-up (0.840 to 0.978 in the run above), but no row gates
-it. The design review's open findings R10 and R12 to R16 (doc/design_review.rst)
+it. The open findings R10 and R12 to R16 of the Towpath-MDAC design review
 stand in `signoff/pending`, with the CI run time, which is over the aim of 30
 minutes.
 
