@@ -94,7 +94,6 @@ ADDED = {
     "wake":   (".end",                        WAKE_LINES),
 }
 
-BENCHES = ["settle_full", "settle_low", "loop_full", "loop_low", "wake"]
 
 
 # ==============================================================================
@@ -371,18 +370,21 @@ def plot_wake(sim, bench, footer, path):
 DRAW = {"settle": plot_settle, "loop": plot_loop, "wake": plot_wake}
 
 
-def main(sim, staging, doc):
+def main(sim, staging, doc, benches):
     sim, staging, doc = Path(sim), Path(staging), Path(doc)
+    for bench in benches:
+        if kind(bench) not in DRAW:
+            raise PlotError(f"no plot is drawn for bench {bench}")
     footer = stamp()
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for job in [pool.submit(rerun, sim, bench) for bench in BENCHES]:
+        for job in [pool.submit(rerun, sim, bench) for bench in benches]:
             job.result()
 
     # Every picture is drawn before any is copied, so a failure leaves doc/ as it was.
     staging.mkdir(parents=True, exist_ok=True)
     drawn = []
-    for bench in BENCHES:
+    for bench in benches:
         path = staging / f"{bench}.png"
         DRAW[kind(bench)](sim, bench, footer, path)
         drawn.append(path)
@@ -392,9 +394,9 @@ def main(sim, staging, doc):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: plots.py SIGNOFF_OUT STAGING DOC")
+    if len(sys.argv) < 5:
+        sys.exit("usage: plots.py SIGNOFF_OUT STAGING DOC BENCH...")
     try:
-        main(*sys.argv[1:])
+        main(*sys.argv[1:4], sys.argv[4:])
     except PlotError as error:
         sys.exit(f"plots: error: {error}")

@@ -21,4 +21,4 @@ $(PLOTS_VENV)/ready:
 plots: build layout-png $(PLOTS_VENV)/ready
 	rm -rf build/plots/sim build/plots/png
 	$(SIGNOFF) sim signoff/towpath.toml $(PLOTS_BENCHES) --corner tt --out build/plots/sim -j 3
-	$(PLOTS_VENV)/bin/python doc/plots.py build/plots/sim build/plots/png doc
+	$(PLOTS_VENV)/bin/python doc/plots.py build/plots/sim build/plots/png doc $(PLOTS_BENCHES)
