@@ -50,16 +50,28 @@ eholdn   hn      xcore.xcmfb.sense  vcm  vbcm  1
 lholdn   hn      outn    1G
 
 * ---- Core and its phase-2 load ---------------------------------------------------------
-* Each output sees the next stage's 300 fF and Cf in series with the four
-* unit capacitors (120 fF), as in phase 2.
+* Each output sees the next stage's 300 fF and, as in phase 2, Cf in series
+* with the four unit capacitors (160 fF), drawn as the 200 fF units of tp_sc.
+* The wire estimates of tp_sc and towpath_mdac sit on the outputs (8 fF) and
+* on the summing side (7 fF).
 xcore    vdda 0 sump sumn outp outn outp outn vbn vbcn vbcp vbp vbn2 vbcm vcm
 +        p1 p1b p2 p2b pre preb vdda tp_core
 xloadp   outp    0     sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xloadn   outn    0     sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-xcfp     outp    fbp   sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcfn     outn    fbn   sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xcup     fbp     0     sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
-xcun     fbn     0     sky130_fd_pr__cap_mim_m3_1 w=17.1 l=17.1
+xcfp     fbp     outp  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcfn     fbn     outn  sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcup0    fbp     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcup1    fbp     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcup2    fbp     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcup3    fbp     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun0    fbn     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun1    fbn     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun2    fbn     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xcun3    fbn     0     sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+cwoutp   outp    0     8f
+cwoutn   outn    0     8f
+cwfbp    fbp     0     7f
+cwfbn    fbn     0     7f
 rfbp     fbp     vcm   1G noisy=0
 rfbn     fbn     vcm   1G noisy=0
 
