@@ -29,6 +29,7 @@ generated:
 include mk/seq.mk
 include mk/model.mk
 include mk/plots.mk
+include mk/settle_mismatch.mk
 
 # ---- Layout of the amplifier core ------------------------------------------------------
 # LVS compares against the schematics without their estimated wire loads (cw lines).
