@@ -72,7 +72,7 @@ for sample in $(seq 1 $samples); do
   draw=$((seed % 100000 * 10000 + sample))
   rows+=("$(describe "$sample" "$draw" "$runs/${corner}_sample_$draw/run.log")")
 done
-nominal=$(describe "none" "-" "$runs/$corner/run.log")
+nominal=$(describe "nominal" "-" "$runs/$corner/run.log")
 
 measured=() misses=()
 for row in "${rows[@]}"; do
@@ -116,13 +116,16 @@ table_row() {
   echo
   echo "   $bench"
   echo
-  para "in $(duration $bench_s), with signoff's exit status $bench_code. Corner $corner" \
-    "is the ss process at 1.7~V and 85~°C with high resistor and capacitor values." \
-    "Sample n is drawn with ngspice seed $((seed % 100000 * 10000))~+~n."
+  para "in $(duration $bench_s), with exit status $bench_code. The settle_full row has" \
+    "no samples of its own, so signoff judges only the run without mismatch, and the" \
+    "samples are judged against the limit here. Corner $corner is the ss process at" \
+    "1.7~V and 85~C with high resistor and capacitor values. tp_core is simulated" \
+    "from its extraction (capacitance only) and the other blocks from their" \
+    "schematics. Sample n is drawn with ngspice seed $((seed % 100000 * 10000))~+~n."
 
   title "2. Settling of each sample" "-"
   para "The table gives each sample's final values, their common offset and its" \
-    "settling time. The first row is the same corner without mismatch."
+    "settling time. The nominal row is the same corner without mismatch."
   echo ".. list-table::"
   echo "   :header-rows: 1"
   echo
@@ -134,8 +137,8 @@ table_row() {
   done
   echo
   if [ "$count" -gt 0 ]; then
-    para "Over the $count measured samples of $samples the settling time runs from" \
-      "$least to $greatest~ns, with a mean of $mean~ns."
+    para "$count of the $samples samples were measured. Their settling times run" \
+      "from $least to $greatest~ns, with a mean of $mean~ns."
   else
     para "No sample gave a settling time."
   fi
