@@ -6,8 +6,7 @@
 * that starts at 2 per raises ready at nwake per (one period later in
 * low-power mode, whose first count runs before mode is registered).
 * Conversion j samples during [(nwake-1+j) per, (nwake-0.5+j) per] and is read
-* where phase 2 falls, near (nwake+j) per. Decisions change 0.5 ns after clk
-* falls, their latest valid time.
+* where phase 2 falls, near (nwake+j) per.
 
 .include stage.inc
 * KLU halves the run time of these transients; it is kept out of .noise decks.
@@ -44,28 +43,31 @@ rinp inp_s inp 50
 rinn inn_s inn 50
 
 * ---- Decisions: k = 0 0 +1 -1 +2 -2 +4 -3 -----------------------------------------
+* Each is valid only in the window that the datasheet promises: it rises 0.5 ns
+* after clk falls and resets on the next rising clk edge, so the hold is tested.
 .param td0 = {(nwake-0.5)*per+0.5n}
+.param tr0 = {nwake*per}
 vup0_s up0_s 0 pwl(0 0
-+ {td0+3*per} 0 {td0+3*per+200p} {vdd} {td0+4*per} {vdd} {td0+4*per+200p} 0
-+ {td0+5*per} 0 {td0+5*per+200p} {vdd} {td0+6*per} {vdd} {td0+6*per+200p} 0
-+ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
++ {td0+3*per} 0 {td0+3*per+200p} {vdd} {tr0+3*per} {vdd} {tr0+3*per+200p} 0
++ {td0+5*per} 0 {td0+5*per+200p} {vdd} {tr0+5*per} {vdd} {tr0+5*per+200p} 0
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {tr0+7*per} {vdd} {tr0+7*per+200p} 0)
 vdn0_s dn0_s 0 pwl(0 0
-+ {td0+4*per} 0 {td0+4*per+200p} {vdd} {td0+5*per} {vdd} {td0+5*per+200p} 0)
++ {td0+4*per} 0 {td0+4*per+200p} {vdd} {tr0+4*per} {vdd} {tr0+4*per+200p} 0)
 vup1_s up1_s 0 pwl(0 0
-+ {td0+5*per} 0 {td0+5*per+200p} {vdd} {td0+6*per} {vdd} {td0+6*per+200p} 0
-+ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
++ {td0+5*per} 0 {td0+5*per+200p} {vdd} {tr0+5*per} {vdd} {tr0+5*per+200p} 0
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {tr0+7*per} {vdd} {tr0+7*per+200p} 0)
 vdn1_s dn1_s 0 pwl(0 0
-+ {td0+8*per} 0 {td0+8*per+200p} {vdd})
++ {td0+8*per} 0 {td0+8*per+200p} {vdd} {tr0+8*per} {vdd} {tr0+8*per+200p} 0)
 vup2_s up2_s 0 pwl(0 0
-+ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {tr0+7*per} {vdd} {tr0+7*per+200p} 0)
 vdn2_s dn2_s 0 pwl(0 0
-+ {td0+6*per} 0 {td0+6*per+200p} {vdd} {td0+7*per} {vdd} {td0+7*per+200p} 0
-+ {td0+8*per} 0 {td0+8*per+200p} {vdd})
++ {td0+6*per} 0 {td0+6*per+200p} {vdd} {tr0+6*per} {vdd} {tr0+6*per+200p} 0
++ {td0+8*per} 0 {td0+8*per+200p} {vdd} {tr0+8*per} {vdd} {tr0+8*per+200p} 0)
 vup3_s up3_s 0 pwl(0 0
-+ {td0+7*per} 0 {td0+7*per+200p} {vdd} {td0+8*per} {vdd} {td0+8*per+200p} 0)
++ {td0+7*per} 0 {td0+7*per+200p} {vdd} {tr0+7*per} {vdd} {tr0+7*per+200p} 0)
 vdn3_s dn3_s 0 pwl(0 0
-+ {td0+6*per} 0 {td0+6*per+200p} {vdd} {td0+7*per} {vdd} {td0+7*per+200p} 0
-+ {td0+8*per} 0 {td0+8*per+200p} {vdd})
++ {td0+6*per} 0 {td0+6*per+200p} {vdd} {tr0+6*per} {vdd} {tr0+6*per+200p} 0
++ {td0+8*per} 0 {td0+8*per+200p} {vdd} {tr0+8*per} {vdd} {tr0+8*per+200p} 0)
 rup0 up0_s up0 50
 rup1 up1_s up1 50
 rup2 up2_s up2 50
@@ -84,7 +86,7 @@ rdn3 dn3_s dn3 50
 .csparam vhalf = {vdd/2}
 .csparam vsupv = {vdd}
 
-.save v(outp) v(outn) v(ready) v(xdut.p2) i(vdda) i(vddd)
+.save v(outp) v(outn) v(vcm) v(ready) v(xdut.p2) i(vdda) i(vddd)
 
 .control
 tran 0.1n $&tstop 0 0.2n
@@ -110,6 +112,10 @@ end
 compose ideal values 0.8 (-0.8) 0.8 (-0.8) 0.6 (-0.6) 0 (-0.2)
 let vres = v(outp) - v(outn)
 
+* ---- Output common mode, conversions 4 to 8 -------------------------------------------
+let vcm_err = (v(outp) + v(outn)) / 2 - v(vcm)
+let outcm_first = 3
+
 * ---- Power over the eight conversions --------------------------------------------------
 let isup = -i(vdda) - i(vddd)
 let tp0 = nwakev * perv
@@ -117,6 +123,7 @@ let tp1 = (nwakev + 8) * perv
 let vsup = vsupv
 .endc
 .include meas/residue.inc
+.include meas/outcm.inc
 .include meas/power.inc
 
 * ---- Gate-oxide stress of the bootstrapped switches ------------------------------------

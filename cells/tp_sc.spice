@@ -66,26 +66,46 @@ xrnn3    bn3     selu3   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad
 xcmn3    vdda vssa vcm  bn3  selc3 tp_bootsw
 
 * ---- decision latches and select logic -------------------------------------
-* Latches are transparent while clk is low and hold from its rising edge (dlat,
-* which leads the fall of phase 2) until clk falls again. A decision changed on
-* the rising clk edge therefore never reaches the plates, while one changed in
-* a held phase 2 still does.
+* Latches are transparent while clk is low and hold from its rising edge (dlat)
+* until clk falls again. Each decision reaches its latch through four slow
+* inverters (0.46 ns at ff_cold to 0.82 ns at ss_hot), longer than the clock's
+* path to the latch, so what the latch holds was driven at least 0.3 ns (ff)
+* to 0.5 ns (ss) before clk rose, and a decision reset on the rising edge never reaches
+* the plates before phase 2 falls. A decision changed in a held phase 2 still
+* does. A decision valid 0.5 ns after clk falls is at the selects 0.6 to 1 ns
+* later, ahead of phase 2 (1.78 ns after clk falls at ff_cold).
 * Each select also needs p1b, which keeps phase 2 switches open in phase 1;
 * dec_dn is ignored when dec_up is also set, so refp and refn never meet.
 * latch clock
 xdlp     dlatb   dlat    vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94 ; drives 32 latch gates
 xdln     dlatb   dlat    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 0
-xlu0ti   lu0x    dlatb     dec_up0 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42 ; transparent while clk low
-xlu0tj   lu0x    dlat      dec_up0 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu00p   up0a    dec_up0 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26 ; holds the decision past the latch closing
+xeu00n   up0a    dec_up0 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu01p   up0b    up0a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu01n   up0b    up0a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu02p   up0c    up0b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu02n   up0c    up0b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu03p   up0d    up0c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu03n   up0d    up0c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu0ti   lu0x    dlatb     up0d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42 ; transparent while clk low
+xlu0tj   lu0x    dlat      up0d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu0ap   uqb0    lu0x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu0an   uqb0    lu0x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu0bp   uq0     uqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu0bn   uq0     uqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu0fi   lu0x    dlat      uq0     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu0fj   lu0x    dlatb     uq0     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld0ti   ld0x    dlatb     dec_dn0 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld0tj   ld0x    dlat      dec_dn0 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed00p   dn0a    dec_dn0 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed00n   dn0a    dec_dn0 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed01p   dn0b    dn0a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed01n   dn0b    dn0a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed02p   dn0c    dn0b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed02n   dn0c    dn0b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed03p   dn0d    dn0c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed03n   dn0d    dn0c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld0ti   ld0x    dlatb     dn0d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld0tj   ld0x    dlat      dn0d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld0ap   dqb0    ld0x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld0an   dqb0    ld0x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld0bp   dq0     dqb0    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -125,16 +145,32 @@ xgc0n3   gc0s2   dqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xbc0p    selc0   nc0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc0n    selc0   nc0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 1
-xlu1ti   lu1x    dlatb     dec_up1 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu1tj   lu1x    dlat      dec_up1 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu10p   up1a    dec_up1 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu10n   up1a    dec_up1 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu11p   up1b    up1a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu11n   up1b    up1a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu12p   up1c    up1b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu12n   up1c    up1b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu13p   up1d    up1c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu13n   up1d    up1c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu1ti   lu1x    dlatb     up1d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu1tj   lu1x    dlat      up1d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu1ap   uqb1    lu1x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu1an   uqb1    lu1x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu1bp   uq1     uqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu1bn   uq1     uqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu1fi   lu1x    dlat      uq1     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu1fj   lu1x    dlatb     uq1     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld1ti   ld1x    dlatb     dec_dn1 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld1tj   ld1x    dlat      dec_dn1 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed10p   dn1a    dec_dn1 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed10n   dn1a    dec_dn1 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed11p   dn1b    dn1a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed11n   dn1b    dn1a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed12p   dn1c    dn1b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed12n   dn1c    dn1b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed13p   dn1d    dn1c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed13n   dn1d    dn1c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld1ti   ld1x    dlatb     dn1d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld1tj   ld1x    dlat      dn1d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld1ap   dqb1    ld1x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld1an   dqb1    ld1x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld1bp   dq1     dqb1    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -174,16 +210,32 @@ xgc1n3   gc1s2   dqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xbc1p    selc1   nc1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc1n    selc1   nc1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 2
-xlu2ti   lu2x    dlatb     dec_up2 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu2tj   lu2x    dlat      dec_up2 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu20p   up2a    dec_up2 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu20n   up2a    dec_up2 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu21p   up2b    up2a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu21n   up2b    up2a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu22p   up2c    up2b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu22n   up2c    up2b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu23p   up2d    up2c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu23n   up2d    up2c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu2ti   lu2x    dlatb     up2d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu2tj   lu2x    dlat      up2d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu2ap   uqb2    lu2x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu2an   uqb2    lu2x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu2bp   uq2     uqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu2bn   uq2     uqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu2fi   lu2x    dlat      uq2     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu2fj   lu2x    dlatb     uq2     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld2ti   ld2x    dlatb     dec_dn2 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld2tj   ld2x    dlat      dec_dn2 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed20p   dn2a    dec_dn2 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed20n   dn2a    dec_dn2 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed21p   dn2b    dn2a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed21n   dn2b    dn2a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed22p   dn2c    dn2b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed22n   dn2c    dn2b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed23p   dn2d    dn2c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed23n   dn2d    dn2c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld2ti   ld2x    dlatb     dn2d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld2tj   ld2x    dlat      dn2d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld2ap   dqb2    ld2x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld2an   dqb2    ld2x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld2bp   dq2     dqb2    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -223,16 +275,32 @@ xgc2n3   gc2s2   dqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xbc2p    selc2   nc2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xbc2n    selc2   nc2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 * unit 3
-xlu3ti   lu3x    dlatb     dec_up3 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xlu3tj   lu3x    dlat      dec_up3 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu30p   up3a    dec_up3 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu30n   up3a    dec_up3 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu31p   up3b    up3a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu31n   up3b    up3a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu32p   up3c    up3b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu32n   up3c    up3b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xeu33p   up3d    up3c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xeu33n   up3d    up3c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu3ti   lu3x    dlatb     up3d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xlu3tj   lu3x    dlat      up3d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu3ap   uqb3    lu3x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu3an   uqb3    lu3x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu3bp   uq3     uqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xlu3bn   uq3     uqb3    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu3fi   lu3x    dlat      uq3     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xlu3fj   lu3x    dlatb     uq3     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld3ti   ld3x    dlatb     dec_dn3 vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xld3tj   ld3x    dlat      dec_dn3 vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed30p   dn3a    dec_dn3 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed30n   dn3a    dec_dn3 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed31p   dn3b    dn3a    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed31n   dn3b    dn3a    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed32p   dn3c    dn3b    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed32n   dn3c    dn3b    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xed33p   dn3d    dn3c    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xed33n   dn3d    dn3c    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld3ti   ld3x    dlatb     dn3d     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xld3tj   ld3x    dlat      dn3d     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.18 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld3ap   dqb3    ld3x    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xld3an   dqb3    ld3x    vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xld3bp   dq3     dqb3    vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.18 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
