@@ -11,27 +11,19 @@
 .save v(xdut.xsc.bn2) v(xdut.xsc.xsin3.gate) v(xdut.xsc.bn3) v(xdut.xsc.xcmp0.gate)
 .save v(vcm) v(xdut.xsc.xcmn0.gate) v(xdut.xsc.xcmp1.gate) v(xdut.xsc.xcmn1.gate)
 .save v(xdut.xsc.xcmp2.gate) v(xdut.xsc.xcmn2.gate) v(xdut.xsc.xcmp3.gate) v(xdut.xsc.xcmn3.gate)
-.save v(xdut.xcore.xcmfb.xs1ap.gate) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.xs1bp.gate) v(xdut.vbcm)
-.save v(xdut.xcore.xcmfb.bp) v(xdut.xcore.xcmfb.xs1an.gate) v(xdut.xcore.xcmfb.an) v(xdut.xcore.xcmfb.xs1bn.gate)
-.save v(xdut.xcore.xcmfb.bn) v(xdut.xcore.xcmfb.xprp.gate) v(outp) v(xdut.xcore.xcmfb.xprn.gate)
-.save v(outn) v(xdut.xcore.xcmfb.xprs.gate) v(xdut.xcore.xcmfb.sense) v(xdut.xcore.xsho.gate)
-.save v(xdut.xcore.xsh1.gate) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
+.save v(xdut.xcore.xcmfb.xs1ap.gate) v(xdut.xcore.xcmfb.ap) v(xdut.xcore.xcmfb.xs1an.gate) v(xdut.xcore.xcmfb.an)
+.save v(xdut.xcore.xcmfb.xprp.gate) v(outp) v(xdut.xcore.xcmfb.xprn.gate) v(outn)
+.save v(xdut.xcore.xsho.gate) v(xdut.xcore.xsh1.gate) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
 
 * ---- names in the extracted view ----
 valias0 xdut.xcore.xcmfb_xs1ap_gate xdut.xcore.xcmfb.xs1ap.gate 0
 valias1 xdut.xcore.xcmfb_ap xdut.xcore.xcmfb.ap 0
-valias2 xdut.xcore.xcmfb_xs1bp_gate xdut.xcore.xcmfb.xs1bp.gate 0
-valias3 xdut.xcore.xcmfb_bp xdut.xcore.xcmfb.bp 0
-valias4 xdut.xcore.xcmfb_xs1an_gate xdut.xcore.xcmfb.xs1an.gate 0
-valias5 xdut.xcore.xcmfb_an xdut.xcore.xcmfb.an 0
-valias6 xdut.xcore.xcmfb_xs1bn_gate xdut.xcore.xcmfb.xs1bn.gate 0
-valias7 xdut.xcore.xcmfb_bn xdut.xcore.xcmfb.bn 0
-valias8 xdut.xcore.xcmfb_xprp_gate xdut.xcore.xcmfb.xprp.gate 0
-valias9 xdut.xcore.xcmfb_xprn_gate xdut.xcore.xcmfb.xprn.gate 0
-valias10 xdut.xcore.xcmfb_xprs_gate xdut.xcore.xcmfb.xprs.gate 0
-valias11 xdut.xcore.xcmfb_sense xdut.xcore.xcmfb.sense 0
-valias12 xdut.xcore.xsho_gate xdut.xcore.xsho.gate 0
-valias13 xdut.xcore.xsh1_gate xdut.xcore.xsh1.gate 0
+valias2 xdut.xcore.xcmfb_xs1an_gate xdut.xcore.xcmfb.xs1an.gate 0
+valias3 xdut.xcore.xcmfb_an xdut.xcore.xcmfb.an 0
+valias4 xdut.xcore.xcmfb_xprp_gate xdut.xcore.xcmfb.xprp.gate 0
+valias5 xdut.xcore.xcmfb_xprn_gate xdut.xcore.xcmfb.xprn.gate 0
+valias6 xdut.xcore.xsho_gate xdut.xcore.xsho.gate 0
+valias7 xdut.xcore.xsh1_gate xdut.xcore.xsh1.gate 0
 
 .control
 let boot_g0 = v(xdut.xsc.xsvp.gate)
@@ -110,37 +102,25 @@ let boot_g36 = v(xdut.xcore.xcmfb.xs1ap.gate)
 let boot_t36 = v(vcm)
 let boot_g37 = v(xdut.xcore.xcmfb.xs1ap.gate)
 let boot_t37 = v(xdut.xcore.xcmfb.ap)
-let boot_g38 = v(xdut.xcore.xcmfb.xs1bp.gate)
-let boot_t38 = v(xdut.vbcm)
-let boot_g39 = v(xdut.xcore.xcmfb.xs1bp.gate)
-let boot_t39 = v(xdut.xcore.xcmfb.bp)
-let boot_g40 = v(xdut.xcore.xcmfb.xs1an.gate)
+let boot_g38 = v(xdut.xcore.xcmfb.xs1an.gate)
+let boot_t38 = v(vcm)
+let boot_g39 = v(xdut.xcore.xcmfb.xs1an.gate)
+let boot_t39 = v(xdut.xcore.xcmfb.an)
+let boot_g40 = v(xdut.xcore.xcmfb.xprp.gate)
 let boot_t40 = v(vcm)
-let boot_g41 = v(xdut.xcore.xcmfb.xs1an.gate)
-let boot_t41 = v(xdut.xcore.xcmfb.an)
-let boot_g42 = v(xdut.xcore.xcmfb.xs1bn.gate)
-let boot_t42 = v(xdut.vbcm)
-let boot_g43 = v(xdut.xcore.xcmfb.xs1bn.gate)
-let boot_t43 = v(xdut.xcore.xcmfb.bn)
-let boot_g44 = v(xdut.xcore.xcmfb.xprp.gate)
-let boot_t44 = v(vcm)
-let boot_g45 = v(xdut.xcore.xcmfb.xprp.gate)
-let boot_t45 = v(outp)
-let boot_g46 = v(xdut.xcore.xcmfb.xprn.gate)
-let boot_t46 = v(vcm)
-let boot_g47 = v(xdut.xcore.xcmfb.xprn.gate)
-let boot_t47 = v(outn)
-let boot_g48 = v(xdut.xcore.xcmfb.xprs.gate)
-let boot_t48 = v(xdut.vbcm)
-let boot_g49 = v(xdut.xcore.xcmfb.xprs.gate)
-let boot_t49 = v(xdut.xcore.xcmfb.sense)
-let boot_g50 = v(xdut.xcore.xsho.gate)
-let boot_t50 = v(outp)
-let boot_g51 = v(xdut.xcore.xsho.gate)
-let boot_t51 = v(outn)
-let boot_g52 = v(xdut.xcore.xsh1.gate)
-let boot_t52 = v(xdut.xcore.o1p)
-let boot_g53 = v(xdut.xcore.xsh1.gate)
-let boot_t53 = v(xdut.xcore.o1n)
-let boot_n = 54
+let boot_g41 = v(xdut.xcore.xcmfb.xprp.gate)
+let boot_t41 = v(outp)
+let boot_g42 = v(xdut.xcore.xcmfb.xprn.gate)
+let boot_t42 = v(vcm)
+let boot_g43 = v(xdut.xcore.xcmfb.xprn.gate)
+let boot_t43 = v(outn)
+let boot_g44 = v(xdut.xcore.xsho.gate)
+let boot_t44 = v(outp)
+let boot_g45 = v(xdut.xcore.xsho.gate)
+let boot_t45 = v(outn)
+let boot_g46 = v(xdut.xcore.xsh1.gate)
+let boot_t46 = v(xdut.xcore.o1p)
+let boot_g47 = v(xdut.xcore.xsh1.gate)
+let boot_t47 = v(xdut.xcore.o1n)
+let boot_n = 48
 .endc

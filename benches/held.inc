@@ -31,24 +31,36 @@ Vpd    bias_pd 0      0
 
 * ---- Phases ------------------------------------------------------------------
 * Every switch is open for the first 5 ns, so each bootstrap capacitor starts
-* charged. Phase 1 runs with the CMFB precharged until tpre, then without it
-* until tp1, and phase 2 is then held.
+* charged. Phase 1 runs with the CMFB precharged until tpre. Then ncyc clock
+* cycles of period tcyc refresh the CMFB until its output common mode has
+* converged, the last phase 1 ends at tp1 and phase 2 is held. The including
+* deck sets ncyc and tcyc and leaves more than ncyc*tcyc between tpre and tp1.
 *
 * The transient's operating point is taken with phase 2 closed (the DC values),
 * because the open state leaves many nodes on leakage alone and its .op fails.
 * The sources then step to their t = 0 values. A deck alters the DC values to
-* the phase it holds.
-Vp1    p1s     0  dc 0     pwl(0 0 5n 0 5.2n {vdd} {tp1+0.4n} {vdd} {tp1+0.6n} 0)
+* the phase it holds. The cycle sources sit in series and are 0 V at DC.
+.param tc0   = {tp1 - ncyc*tcyc}
+.param tp2w  = {tcyc/2 - 2.2n}
+.param cyca  = {vdd*min(ncyc, 1)}
+.param cycn  = {max(ncyc, 1)}
+Vp1    p1s     p1c  dc 0     pwl(0 0 5n 0 5.2n {vdd} {tp1+0.4n} {vdd} {tp1+0.6n} 0)
+Vp1c   p1c     0    dc 0     pulse(0 {-cyca} {tc0+0.4n} 0.2n 0.2n {tp2w+1.6n} {tcyc} {cycn})
 Rp1    p1s     p1     50
-Vp1b   p1bs    0  dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 {tp1+0.4n} 0 {tp1+0.6n} {vdd})
+Vp1b   p1bs    p1bc dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 {tp1+0.4n} 0 {tp1+0.6n} {vdd})
+Vp1bc  p1bc    0    dc 0     pulse(0 {cyca} {tc0+0.4n} 0.2n 0.2n {tp2w+1.6n} {tcyc} {cycn})
 Rp1b   p1bs    p1b    50
-Vp1e   p1es    0  dc 0     pwl(0 0 5n 0 5.2n {vdd} {tp1} {vdd} {tp1+0.2n} 0)
+Vp1e   p1es    p1ec dc 0     pwl(0 0 5n 0 5.2n {vdd} {tp1} {vdd} {tp1+0.2n} 0)
+Vp1ec  p1ec    0    dc 0     pulse(0 {-cyca} {tc0} 0.2n 0.2n {tp2w+2n} {tcyc} {cycn})
 Rp1e   p1es    p1e    50
-Vp1eb  p1ebs   0  dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 {tp1} 0 {tp1+0.2n} {vdd})
+Vp1eb  p1ebs   p1ebc dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 {tp1} 0 {tp1+0.2n} {vdd})
+Vp1ebc p1ebc   0    dc 0     pulse(0 {cyca} {tc0} 0.2n 0.2n {tp2w+2n} {tcyc} {cycn})
 Rp1eb  p1ebs   p1eb   50
-Vp2    p2s     0  dc {vdd} pwl(0 0 {tp1+1.1n} 0 {tp1+1.3n} {vdd})
+Vp2    p2s     p2c  dc {vdd} pwl(0 0 {tp1+1.1n} 0 {tp1+1.3n} {vdd})
+Vp2c   p2c     0    dc 0     pulse(0 {cyca} {tc0+1.1n} 0.2n 0.2n {tp2w-0.2n} {tcyc} {cycn})
 Rp2    p2s     p2     50
-Vp2b   p2bs    0  dc 0     pwl(0 {vdd} {tp1+1.1n} {vdd} {tp1+1.3n} 0)
+Vp2b   p2bs    p2bc dc 0     pwl(0 {vdd} {tp1+1.1n} {vdd} {tp1+1.3n} 0)
+Vp2bc  p2bc    0    dc 0     pulse(0 {-cyca} {tc0+1.1n} 0.2n 0.2n {tp2w-0.2n} {tcyc} {cycn})
 Rp2b   p2bs    p2b    50
 Vpre   pres    0  dc 0     pwl(0 0 5n 0 5.2n {vdd} {tpre} {vdd} {tpre+0.2n} 0)
 Rpre   pres    pre    50
@@ -118,9 +130,7 @@ Rbl21  xsc.xsin3.top           xsc.xsin3.bot           {held_bleed} noisy=0
 Rbl22  xcore.xsho.top          xcore.xsho.bot          {held_bleed} noisy=0
 Rbl23  xcore.xsh1.top          xcore.xsh1.bot          {held_bleed} noisy=0
 Rbl24  xcore.xcmfb.xs1ap.top   xcore.xcmfb.xs1ap.bot   {held_bleed} noisy=0
-Rbl25  xcore.xcmfb.xs1bp.top   xcore.xcmfb.xs1bp.bot   {held_bleed} noisy=0
 Rbl26  xcore.xcmfb.xs1an.top   xcore.xcmfb.xs1an.bot   {held_bleed} noisy=0
-Rbl27  xcore.xcmfb.xs1bn.top   xcore.xcmfb.xs1bn.bot   {held_bleed} noisy=0
 Rbl28  xsc.xcmp0.gate          xsc.xcmp0.bot           {held_bleed} noisy=0
 Rbl29  xsc.xcmn0.gate          xsc.xcmn0.bot           {held_bleed} noisy=0
 Rbl30  xsc.xcmp1.gate          xsc.xcmp1.bot           {held_bleed} noisy=0
@@ -142,9 +152,7 @@ Rbl45  xsc.xsin3.gate          xsc.xsin3.bot           {held_bleed} noisy=0
 Rbl46  xcore.xsho.gate         xcore.xsho.bot          {held_bleed} noisy=0
 Rbl47  xcore.xsh1.gate         xcore.xsh1.bot          {held_bleed} noisy=0
 Rbl48  xcore.xcmfb.xs1ap.gate  xcore.xcmfb.xs1ap.bot   {held_bleed} noisy=0
-Rbl49  xcore.xcmfb.xs1bp.gate  xcore.xcmfb.xs1bp.bot   {held_bleed} noisy=0
 Rbl50  xcore.xcmfb.xs1an.gate  xcore.xcmfb.xs1an.bot   {held_bleed} noisy=0
-Rbl51  xcore.xcmfb.xs1bn.gate  xcore.xcmfb.xs1bn.bot   {held_bleed} noisy=0
 
 * ---- Start of the transient ---------------------------------------------------------
 * The summing nodes start at vcmi, so the transient need not charge them from

@@ -6,7 +6,9 @@ Towpath-MDAC loop gains in a held phase 2, full mode
 .param iref_scale = 1
 .param lowmode    = 0
 .param tpre       = 12n
-.param tp1        = 25n
+.param ncyc       = 6
+.param tcyc       = 50n
+.param tp1        = {25n + ncyc*tcyc}
 .param tseg       = 40n
 .param tstep      = 0.5n
 .include loop_body.inc

@@ -6,7 +6,9 @@ Towpath-MDAC loop gains in a held phase 2, low-power mode
 .param iref_scale = 1
 .param lowmode    = 1
 .param tpre       = 50n
-.param tp1        = 100n
+.param ncyc       = 6
+.param tcyc       = 200n
+.param tp1        = {100n + ncyc*tcyc}
 .param tseg       = 70n
 .param tstep      = 1n
 .include loop_body.inc

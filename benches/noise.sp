@@ -10,7 +10,10 @@ Towpath-MDAC integrated output noise in held phase 2, both modes
 .param iref_scale = 1
 .param lowmode    = 0
 .param tpre       = 20n
-.param tp1        = 40n
+.param ncyc       = 6
+.param tcyc       = 50n
+.param tp1        = {40n + ncyc*tcyc}
+.csparam ncycv    = {ncyc}
 .include held.inc
 
 * ---- Decisions -------------------------------------------------------------------
@@ -48,16 +51,15 @@ set noise_devs = ( pair onoise_total.m.xcore.xota1.xinp.$nf pair onoise_total.m.
 + rc onoise_total_r.xcore.xota2.xrcp.x0.rhead rc onoise_total_r.xcore.xota2.xrcp.x0.rbody
 + rc onoise_total_r.xcore.xota2.xrcn.x0.rhead rc onoise_total_r.xcore.xota2.xrcn.x0.rbody
 + cmfb onoise_total.m.xcore.xcmfb.xms.$pf cmfb onoise_total.m.xcore.xcmfb.xmc.$pf cmfb onoise_total.m.xcore.xcmfb.xmd.$nf )
-foreach nzsw xs2apn xs2bpn xs2ann xs2bnn
+foreach nzsw xs2apn xs2bpn xs2ann xs2bnn xs1bpn xs1bnn xprsn
   set noise_devs = ( $noise_devs cmfb onoise_total.m.xcore.xcmfb.{$nzsw}.$nf )
 end
-foreach nzsw xs2app xs2bpp xs2anp xs2bnp
+foreach nzsw xs2app xs2bpp xs2anp xs2bnp xs1bpp xs1bnp xprsp
   set noise_devs = ( $noise_devs cmfb onoise_total.m.xcore.xcmfb.{$nzsw}.$pf )
 end
 foreach nzsw xsc.xcmp0 xsc.xcmn0 xsc.xcmp1 xsc.xcmn1 xsc.xcmp2 xsc.xcmn2 xsc.xcmp3 xsc.xcmn3
 + xsc.xsvp xsc.xsvn xsc.xsip0 xsc.xsip1 xsc.xsip2 xsc.xsip3 xsc.xsin0 xsc.xsin1 xsc.xsin2 xsc.xsin3
-+ xcore.xsho xcore.xsh1 xcore.xcmfb.xs1ap xcore.xcmfb.xs1bp xcore.xcmfb.xs1an xcore.xcmfb.xs1bn
-+ xcore.xcmfb.xprp xcore.xcmfb.xprn xcore.xcmfb.xprs
++ xcore.xsho xcore.xsh1 xcore.xcmfb.xs1ap xcore.xcmfb.xs1an xcore.xcmfb.xprp xcore.xcmfb.xprn
   set noise_devs = ( $noise_devs switches onoise_total.m.{$nzsw}.xmain.$nf )
 end
 
@@ -70,12 +72,14 @@ foreach lm 0 1
   if lowm > 0.5
     set mode = low
   end
-  let t1 = 40n + 110n*lowm
+  let tc = 50n + 150n*lowm
+  let t1 = 40n + 110n*lowm + ncycv*tc
   let tpr = 20n + 55n*lowm
   let tstop = t1 + 1.3n + 25n + 45n*lowm
   let tstep = 0.5n + 0.5n*lowm
   let tsamp = t1 - 0.5n
   alterparam lowmode = $lm
+  alterparam tcyc = $&tc
   alterparam tp1 = $&t1
   alterparam tpre = $&tpr
   alterparam held_r = 1e15

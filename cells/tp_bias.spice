@@ -57,7 +57,15 @@ xycpx  ycpx  vbcp  vdda  vdda sky130_fd_pr__pfet_01v8 w=12 l=4.5 nf=12 ad=1.74 a
 xsycp  ycp   lowp  ycpx  vdda sky130_fd_pr__pfet_01v8 w=32 l=0.18 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ---- vbcm: CMFB sense replica ----------------------------------------------
-xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74                            ; 40 uA
+* The tail's fixed part runs under its ratio at its low drain voltage (0.115 V
+* at ff_cold in full mode), and its CMFB part makes up the rest, so the sense
+* node settles under the replica's own level. At the sense fingers' share
+* (40 uA) that put the output common mode 30 to 60 mV under vcm at tt. The
+* replica therefore runs over the share, and more in full mode, where the
+* tail sits lowest.
+xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74                           ; 45 uA, 11 uA in low mode
+xm7f   m7f   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=6.78 ps=6.78                                ; 7 uA more in full mode
+xs7f   vbcm  lowb  m7f   vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                  ; off in low mode
 xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=18.4 l=0.5 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34                      ; four sense fingers
 xcdm   vbcm  vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                  ; 0.5 pF
 

@@ -13,10 +13,16 @@ xcrp   ap    bp    sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59                     
 xcrn   an    bn    sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
 
 * ---- phase 1, refresh caps across vcm and vbcm -------------------------------
+* The sense-side plates get minimum transmission gates. A bootstrapped switch
+* left about 4 fC of channel charge on each plate when phase 1 ended, which the
+* refresh balanced with an output common mode 150 mV above vcm. vbcm is
+* 0.5 to 1 V, so the NMOS alone keeps 0.3 V of overdrive at every corner.
 xs1ap  vdda vssa vcm  ap    p1  tp_bootsw
-xs1bp  vdda vssa vbcm bp    p1  tp_bootsw
+xs1bpn bp    p1    vbcm  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                       ; 50 ps into the plate
+xs1bpp bp    p1b   vbcm  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                       ; cancels the NMOS gate kick
 xs1an  vdda vssa vcm  an    p1  tp_bootsw
-xs1bn  vdda vssa vbcm bn    p1  tp_bootsw
+xs1bnn bn    p1    vbcm  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xs1bnp bn    p1b   vbcm  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- phase 2, refresh caps across outputs and sense node --------------------
 xs2apn ap    p2    outp  vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                 ; Cr only, tau < 2 ns at ss_cold
@@ -33,7 +39,8 @@ xs2bnp bn    p2b   sense vdda sky130_fd_pr__pfet_01v8 w=2 l=0.18 ad=0.58 as=0.58
 * them at vcm. The output common mode cannot drift while the loop is open.
 xprp   vdda vssa vcm  outp  pre tp_bootsw
 xprn   vdda vssa vcm  outn  pre tp_bootsw
-xprs   vdda vssa vbcm sense pre tp_bootsw
+xprsn  sense pre   vbcm  vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                       ; 1 ns into the sense node
+xprsp  sense preb  vbcm  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- sense device and mirror into the tail ----------------------------------
 * The cascode's gate is the bias's vbcp, which power-down clamps to vdda. The
@@ -41,7 +48,7 @@ xprs   vdda vssa vbcm sense pre tp_bootsw
 * CMFB part of the tail on.
 xms    msd   sense vdda  vdda sky130_fd_pr__pfet_01v8 w=13.8 l=0.5 nf=3 ad=2.668 as=2.668 pd=19.56 ps=19.56                      ; 30 uA at sense = vbcm
 xmc    vtcm  vbcp  msd   vdda sky130_fd_pr__pfet_01v8 w=13.8 l=0.35 nf=3 ad=2.668 as=2.668 pd=19.56 ps=19.56                     ; cascode, off in power-down
-xmd    vtcm  vtcm  vssa  vssa sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58                                ; 1:4 into the tail CMFB part
+xmd    vtcm  vtcm  vssa  vssa sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58                                ; 1:8 into the tail's CMFB part
 
 * ---- wire ------------------------------------------------------------------
 cw1    sense vssa 3f

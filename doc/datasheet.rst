@@ -117,10 +117,31 @@ benches, with the error from its final value against the 1 mV band.
 3.2 Decision timing
 ~~~~~~~~~~~~~~~~~~~
 
-The decisions must be valid 0.5 ns after clk falls. tp_sc latches them from
-the rising edge of clk, before phase 2 falls, until clk falls again, so a
-sub-ADC may change its decisions anywhere in phase 1, including on the rising
-edge of clk.
+tp_sc takes the sub-ADC's decisions into latches that are transparent while
+clk is low and hold from its rising edge until clk falls again. Each decision
+reaches its latch through four slow inverters, a longer path than the latch
+clock's, so a latch holds the value that was driven before clk rose. A
+sub-ADC may therefore change its decisions anywhere in phase 1, including on
+the rising edge of clk. The decisions must meet the timing below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Edge
+   * - Set-up: decisions valid
+     - 0.5 ns after
+     - falling edge of clk
+   * - Hold: decisions may change from
+     - 0 ns after
+     - rising edge of clk
+
+Phase 2 rises at least 1 ns after clk falls (row clk_decision_setup), and the
+decisions reach the reference switches before it. residue_full and
+residue_low drive each decision only inside this window, from 0.5 ns after
+clk falls until the next rising edge, where it resets to 0, so every residue
+row at every corner covers both times.
 
 3.3 Power-down and wake-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -212,23 +233,26 @@ below, with the reason for each beside its device in the cell.
    * - tp_cmfb
      - switched-capacitor common-mode loop on the tail
      - Cs 60 fF, Cr 15 fF, sense PMOS with a cascode that power-down cuts,
-       1:4 mirror into the tail
+       1:8 mirror into the tail; the sense-side refresh plates and the sense
+       precharge switch through minimum transmission gates
    * - tp_core
      - tp_ota1, tp_ota2, tp_cmfb and both phase-1 shorts
      - output and first-stage shorts are bootstrapped; wake-up ties
        8/0.18 um PMOS and a first-stage output sink on sw_en
    * - tp_bias
      - ratioed cascode bias from iref, mode /4, power-down clamps
-     - 40 uA vbp, vbcp and vbcm branches and an 80 uA vcmi source, so every
-       line settles inside the wake count; vcmi from an input replica over a
-       tail replica
+     - 40 uA vbp and vbcp branches, a vbcm replica at 53 uA in full mode and
+       11 uA in low-power mode, and an 80 uA vcmi source, so every line
+       settles inside the wake count; vcmi from an input replica over a tail
+       replica
    * - tp_bootsw
      - bootstrapped NMOS switch, closed in two steps
      - 6/0.15 um switch, 200 fF bootstrap capacitor, boost after about 1 ns
    * - tp_sc
      - unit capacitors, Cf, sampling and reference switches, decision
        latches
-     - Cu = Cf = 200 fF MIM units, refp PMOS 26/0.15 um, refn NMOS 8/0.15 um
+     - Cu = Cf = 200 fF MIM units, refp PMOS 26/0.15 um, refn NMOS 8/0.15 um,
+       four 0.42/0.5 um inverters ahead of each decision latch
    * - tp_clkgen
      - non-overlapping phases, early phase 1, latch clock
      - 72 transistors

@@ -52,6 +52,10 @@ CMFB_CS      = mim_units("tp_cmfb", "xcsp", 4)
 CMFB_CR      = mim_units("tp_cmfb", "xcrp", 1)
 CMFB_SW_N    = mos("tp_cmfb", "xs2apn")
 CMFB_SW_P    = mos("tp_cmfb", "xs2app")
+CMFB_S1_N    = mos("tp_cmfb", "xs1bpn")
+CMFB_S1_P    = mos("tp_cmfb", "xs1bpp")
+CMFB_PRE_N   = mos("tp_cmfb", "xprsn")
+CMFB_PRE_P   = mos("tp_cmfb", "xprsp")
 CMFB_SENSE   = mos("tp_cmfb", "xms")
 CMFB_CASC    = mos("tp_cmfb", "xmc")
 CMFB_DIODE   = mos("tp_cmfb", "xmd")
@@ -624,9 +628,13 @@ def tp_cmfb(bootsw):
     def switch(nets):
         return instance(bootsw, "vdda vssa " + nets)
 
+    def gate(name, plate, on, onb, n_size, p_size):
+        return [group(name + "n", "n", "vssa", [[device("n", plate, on, "vbcm", *n_size)]]),
+                group(name + "p", "p", "vdda", [[device("p", plate, onb, "vbcm", *p_size)]])]
+
     pairs = [("ap", "outp"), ("bp", "sense"), ("an", "outn"), ("bn", "sense")]
     row = mim_array("cmfb_crp", "ap", "bp", CMFB_CR)
-    row += [switch("vcm ap p1"), switch("vbcm bp p1")]
+    row += [switch("vcm ap p1")] + gate("cmfb_s1b", "bp", "p1", "p1b", CMFB_S1_N, CMFB_S1_P)
     row += mim_array("cmfb_csp", "outp", "sense", CMFB_CS)
     row.append(group("cmfb_s2n", "n", "vssa", [[device("n", a, "p2", b, *CMFB_SW_N) for a, b in pairs]]))
     row.append(group("cmfb_s2p", "p", "vdda", [[device("p", a, "p2b", b, *CMFB_SW_P) for a, b in pairs]]))
@@ -636,7 +644,8 @@ def tp_cmfb(bootsw):
     row.append(group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]]))
     row += mim_array("cmfb_csn", "outn", "sense", CMFB_CS)
     row += mim_array("cmfb_crn", "an", "bn", CMFB_CR)
-    row += [switch("vbcm sense pre"), switch("vcm an p1"), switch("vbcm bn p1")]
+    row += gate("cmfb_pre", "sense", "pre", "preb", CMFB_PRE_N, CMFB_PRE_P)
+    row += [switch("vcm an p1")] + gate("cmfb_s1n", "bn", "p1", "p1b", CMFB_S1_N, CMFB_S1_P)
     return block("tp_cmfb", [row, [switch("vcm outp pre"), switch("vcm outn pre")]],
                  "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp")
 
