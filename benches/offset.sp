@@ -40,7 +40,7 @@ rdn3 0 dn3 50
 
 .control
 save v(outp) v(outn) v(xdut.p1) v(xdut.p2) v(xdut.xcore.o1p) v(xdut.xcore.o1n)
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 1n
 unlet offset_t1
 unlet offset_t2
 meas tran offset_t1 when v(xdut.p1)=$&vhalf fall=1
