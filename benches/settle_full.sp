@@ -5,7 +5,7 @@ settle_full  Towpath-MDAC 1.6 V step settling, full mode
 .param per = 50n
 .param lowmode = 0
 .param tfin = 100n
-.param tmax = 0.1n
+.param tmax = 0.25n
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
