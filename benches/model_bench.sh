@@ -110,8 +110,8 @@ rpinsn   sumn    vcmi   1k noisy=0"
 
 # Core deck and wake-up deck of one mode
 run_blocks() {
-  local mode=$1 low=0 tstep=100n tend=600n
-  [ "$mode" = low ] && { low=1; tstep=400n; tend=2400n; }
+  local mode=$1 low=0 tstep=50n tend=600n
+  [ "$mode" = low ] && { low=1; tstep=200n; tend=2400n; }
   block_deck core $mode $low 0 $tstep 1 1G "" > core_$mode.sp
   run_deck core_$mode.sp core_$mode.log
   block_deck wake $mode $low 1 1 $tend 1k "$pins" > wake_$mode.sp
@@ -137,18 +137,16 @@ run_tran() {
 }
 
 # ---- Runs --------------------------------------------------------------------------------
-# The two modes' block decks (0.8 GB each) run side by side, then the two
-# transistor decks (2 GB each) one at a time, so a corner never holds more
-# than one whole-stage run's memory.
-run_blocks full & full_pid=$!
-run_blocks low & low_pid=$!
+# Two lanes: the block decks (0.8 GB each) one after another, and beside them
+# the two transistor decks (2 GB each) one at a time. A corner then holds at
+# most one whole-stage run and one block deck, and its span is the longer lane.
+( run_blocks full && run_blocks low ) & blocks_pid=$!
+( run_tran low && run_tran full ) & tran_pid=$!
 status=0
-for pid in $full_pid $low_pid; do
+for pid in $blocks_pid $tran_pid; do
   wait $pid || status=1
 done
-[ "$status" -eq 0 ] || fail "a block deck failed (see the messages above)"
-run_tran full
-run_tran low
+[ "$status" -eq 0 ] || fail "a deck failed (see the messages above)"
 
 params=()
 for mode in full low; do

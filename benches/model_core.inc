@@ -6,7 +6,7 @@
 
 .csparam tstop = {3*tstep}
 .csparam tstepv = {tstep}
-.csparam tmaxv = {tstep/2000}
+.csparam tmaxv = {tstep/1000}
 
 .control
 set failed = 0

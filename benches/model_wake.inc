@@ -8,7 +8,7 @@
 
 .csparam trelv = {trel}
 .csparam tendv = {tend}
-.csparam tmaxv = {tend/3000}
+.csparam tmaxv = {tend/1000}
 
 .control
 set failed = 0
