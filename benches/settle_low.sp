@@ -5,7 +5,7 @@ settle_low  Towpath-MDAC 1.6 V step settling, low-power mode
 .param per = 200n
 .param lowmode = 1
 .param tfin = 400n
-.param tmax = 1n
+.param tmax = 0.5n
 .param iref_scale = 1
 .param vdd = 1.8
 .include stage.inc
