@@ -89,7 +89,7 @@ rdn3 dn3_s dn3 50
 
 .control
 save v(outp) v(outn) v(ready) v(xdut.p2)
-tran 0.1n 2535n 0 0.2n
+tran 0.1n 2535n 0 1n
 let tsample = vector(14)
 let switch_k = 0
 while switch_k < 14
@@ -104,7 +104,7 @@ while switch_k < 14
   if switch_ready < vhalf
     echo "Error: mode_switch: phase 2 number $&switch_n ran with ready low"
   end
-  let tsample[switch_k] = switch_fall
+  let tsample[switch_k] = switch_fall - 0.3n
   let switch_k = switch_k + 1
 end
 compose ideal values 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8) 0.8 (-0.8)

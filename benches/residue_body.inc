@@ -6,7 +6,9 @@
 * that starts at 2 per raises ready at nwake per (one period later in
 * low-power mode, whose first count runs before mode is registered).
 * Conversion j samples during [(nwake-1+j) per, (nwake-0.5+j) per] and is read
-* where phase 2 falls, near (nwake+j) per.
+* 0.3 ns before phase 2 falls, near (nwake+j) per. At the fall itself the
+* output is already moving with the opening switches, and the figure then
+* follows the time step.
 
 .include stage.inc
 * KLU halves the run time of these transients; it is kept out of .noise decks.
@@ -89,7 +91,7 @@ rdn3 dn3_s dn3 50
 .save v(outp) v(outn) v(vcm) v(ready) v(xdut.p2) i(vdda) i(vddd)
 
 .control
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tstop 0 1n
 
 * ---- Alignment with the sequence ----------------------------------------------------
 unlet tready
@@ -103,7 +105,7 @@ while convert_k < 8
   let convert_fall = convert_k + 1
   unlet convert_t
   meas tran convert_t when v(xdut.p2)=$&vhalf fall=$&convert_fall
-  let tsample[convert_k] = convert_t
+  let tsample[convert_k] = convert_t - 0.3n
   if abs(convert_t - (nwakev + 1 + convert_k) * perv) > 3n
     echo "Error: residue: phase 2 of conversion $&convert_fall fell at $&convert_t s"
   end

@@ -5,8 +5,12 @@
 * read). After wake-up one conversion samples a zero input at nwake per and
 * clk then stays low, so phase 2 is held. Unit capacitor 0 sits at refp (k = +1,
 * output -0.8 V), moves to refn through its own switch at te1 (k = -1, +0.8 V)
-* and back at te2. tmax is the largest time step. The including deck holds
-* the stage's blocks (stage.inc).
+* and back at te2. Each step is timed from the reference switches' gate drive
+* (seld0, then selu0), where the step reaches the capacitors: a conversion
+* has its decisions at the switches before phase 2 rises, while this bench
+* changes them in a held phase 2 and would otherwise count the latch and its
+* input delay. tmax is the largest time step. The including deck holds the
+* stage's blocks (stage.inc).
 
 * KLU halves the run time of these transients; it is kept out of .noise decks.
 .option klu
@@ -46,13 +50,13 @@ rdn3 0 dn3 50
 .csparam tmaxv = {tmax}
 
 .control
-save v(outp) v(outn) v(up0) v(dn0)
+save v(outp) v(outn) v(xdut.xsc.seld0) v(xdut.xsc.selu0)
 tran 0.1n $&tstop 0 $&tmaxv
 
 unlet tedge_a
 unlet tedge_b
-meas tran tedge_a when v(dn0)=$&vhalf rise=1
-meas tran tedge_b when v(up0)=$&vhalf rise=2
+meas tran tedge_a when v(xdut.xsc.seld0)=$&vhalf rise=1
+meas tran tedge_b when v(xdut.xsc.selu0)=$&vhalf rise=2
 let tedge = vector(2)
 let tedge[0] = tedge_a
 let tedge[1] = tedge_b
