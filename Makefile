@@ -20,10 +20,11 @@ build: build/tp_seq.spice layout
 generated:
 	@mkdir -p build/generated
 	python3 benches/gen_mode_switch.py build/generated/mode_switch.sp
-	python3 benches/gen_boot_pairs.py build/generated/boot_pairs.inc
+	python3 benches/gen_boot_pairs.py build/generated
 	python3 benches/gen_held_nodes.py build/generated/held_nodes.inc
 	diff -u benches/mode_switch.sp build/generated/mode_switch.sp
 	diff -u benches/boot_pairs.inc build/generated/boot_pairs.inc
+	diff -u benches/boot_unit_pairs.inc build/generated/boot_unit_pairs.inc
 	diff -u benches/held_nodes.inc build/generated/held_nodes.inc
 
 include mk/seq.mk
