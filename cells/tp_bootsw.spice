@@ -31,8 +31,13 @@ xxn2   xg   gate bot  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xck    on   gate sky130_fd_pr__cap_mim_m3_1 w=1    l=1                            ; dip 19 mV to under 4 mV at ff_hot
 
 * ---- gate pull-down, cascoded -----------------------------------------------
+* A released cascode source left floating stays near vss while the gate above
+* it is boosted (2.05 V across xgc at ss, 1.9 V, -40 C), so xgu holds it at
+* vdd exactly while gdn is low. At turn-on xgu and xgc also lift the gate
+* towards vdd - Vt beside xtg.
 xgc    gate vdd  ng   vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  ; gate below 0.4 V within 0.5 ns of on falling
 xgd    ng   gdn  vss  vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xgu    ng   gdn  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; ng at vdd while released, so xgc sees gate - vdd
 
 * ---- bottom plate to in ----------------------------------------------------
 xbin   bot  wg   in   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.122 as=0.122 pd=1.42  ps=1.42  ; slow boost edge, small turn-off current from in
@@ -42,6 +47,7 @@ xq1    qg   d    bot  vss  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 xq2    qg   wg   bot  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xwc    wg   vdd  nw   vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  ; overpowers xw at turn-off
 xwd    nw   wpd  vss  vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xwu    nw   wpd  vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.42  ps=1.42  ; same for xwc under the boosted wg
 
 * ---- control logic ---------------------------------------------------------
 xi1p   onb  on   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.244 as=0.244 pd=2.26  ps=2.26

@@ -557,7 +557,7 @@ def block(name, rows, ports):
 # items are lifted to the channel, which keeps their risers short.
 BOOT_NMOS = ("xi1n xi2n xg1n xg2n xd1n xd1m xd2n xd2m xa1n xa2n xi3n xe1n xe2n xf1n xf2n "
              "xbn xq1 xq2 xbin xwc xwd xgd xgc xxn2 xxn1")
-BOOT_PMOS = ("xi1p xi2p xg1p xg2p xd1p xd1q xd2p xd2q xa2p xa1p xi3p xe1p xe2p xf1p xf2p "
+BOOT_PMOS = ("xi1p xi2p xg1p xg2p xd1p xd1q xd2p xd2q xa2p xa1p xi3p xe1p xe2p xf1p xf2p xwu xgu "
              "xqp xw xtc xtg xxp")
 
 
