@@ -633,19 +633,22 @@ def tp_cmfb(bootsw):
                 group(name + "p", "p", "vdda", [[device("p", plate, onb, "vbcm", *p_size)]])]
 
     pairs = [("ap", "outp"), ("bp", "sense"), ("an", "outn"), ("bn", "sense")]
-    row = mim_array("cmfb_crp", "ap", "bp", CMFB_CR)
-    row += [switch("vcm ap p1")] + gate("cmfb_s1b", "bp", "p1", "p1b", CMFB_S1_N, CMFB_S1_P)
+    row = []
+    row += gate("cmfb_pre", "sense", "pre", "preb", CMFB_PRE_N, CMFB_PRE_P)
+    row += mim_array("cmfb_crp", "ap", "bp", CMFB_CR)
+    row += [switch("vcm ap p1")]
+    row += gate("cmfb_s1b", "bp", "p1", "p1b", CMFB_S1_N, CMFB_S1_P)
     row += mim_array("cmfb_csp", "outp", "sense", CMFB_CS)
-    row.append(group("cmfb_s2n", "n", "vssa", [[device("n", a, "p2", b, *CMFB_SW_N) for a, b in pairs]]))
-    row.append(group("cmfb_s2p", "p", "vdda", [[device("p", a, "p2b", b, *CMFB_SW_P) for a, b in pairs]]))
-    row.append(group("cmfb_sense", "p", "vdda", [[
+    row += [group("cmfb_s2n", "n", "vssa", [[device("n", a, "p2", b, *CMFB_SW_N) for a, b in pairs]])]
+    row += [group("cmfb_s2p", "p", "vdda", [[device("p", a, "p2b", b, *CMFB_SW_P) for a, b in pairs]])]
+    row += [group("cmfb_sense", "p", "vdda", [[
         device("p", "msd", "sense", "vdda", *CMFB_SENSE),
-        device("p", "vtcm", "vbcp", "msd", *CMFB_CASC)]]))
-    row.append(group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]]))
+        device("p", "vtcm", "vbcp", "msd", *CMFB_CASC)]])]
+    row += [group("cmfb_diode", "n", "vssa", [[device("n", "vtcm", "vtcm", "vssa", *CMFB_DIODE)]])]
     row += mim_array("cmfb_csn", "outn", "sense", CMFB_CS)
     row += mim_array("cmfb_crn", "an", "bn", CMFB_CR)
-    row += gate("cmfb_pre", "sense", "pre", "preb", CMFB_PRE_N, CMFB_PRE_P)
-    row += [switch("vcm an p1")] + gate("cmfb_s1n", "bn", "p1", "p1b", CMFB_S1_N, CMFB_S1_P)
+    row += [switch("vcm an p1")]
+    row += gate("cmfb_s1n", "bn", "p1", "p1b", CMFB_S1_N, CMFB_S1_P)
     return block("tp_cmfb", [row, [switch("vcm outp pre"), switch("vcm outn pre")]],
                  "vdda vssa outp outn vcm vbcm vtcm p1 p1b p2 p2b pre preb vbcp")
 
