@@ -241,7 +241,7 @@ below, with the reason for each beside its device in the cell.
        8/0.18 um PMOS and a first-stage output sink on sw_en
    * - tp_bias
      - ratioed cascode bias from iref, mode /4, power-down clamps
-     - 40 uA vbp and vbcp branches, a vbcm replica at 53 uA in full mode and
+     - 40 uA vbp and vbcp branches, a vbcm replica at 52 uA in full mode and
        11 uA in low-power mode, and an 80 uA vcmi source, so every line
        settles inside the wake count; vcmi from an input replica over a tail
        replica

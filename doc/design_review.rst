@@ -237,8 +237,13 @@ the specification was eased by any fix.
        rising clk edge reaches the capacitors (residue_full at tt with every
        decision reset on that edge: 25.97 mV).
      - high
-     - open
-     - none yet (signoff/pending)
+     - Each decision reaches its latch through four inverters of
+       L = 0.5 um, a longer path than the latch clock's, so a latch holds the
+       value driven before clk rose (design failures 1.19). The datasheet
+       gives the set-up and hold times.
+     - residue_full and residue_low at every corner and over mismatch, which
+       drive each decision only from 0.5 ns after clk falls to the next
+       rising edge
    * - R13
      - At the fall of phase 2 the output common mode drifts from vcm by +14
        to +147 mV over the eight conversions of residue_full at tt, and is
@@ -252,15 +257,22 @@ the specification was eased by any fix.
        their sources float: 2.055 V across a pair at ss, 1.9 V, -40 C
        (bootsw_unit, outside CI). boot_stress judges the main switch alone.
      - medium
-     - open
-     - none yet (signoff/pending)
+     - A PMOS from vdd holds each cascode source while its pull-down is
+       released (xgu by gdn, xwu by wpd), and the stress measure reads every
+       pair of every device of every switch (design failures 1.18). The
+       pairs still exceed vdd at switching edges of the switch's logic, so
+       the row is unmet.
+     - boot_pairs at every corner (residue_full, open in signoff/pending)
    * - R15
      - settle_full refuses a step whose final value is more than 10 mV from
        +-0.8 V, and a mismatch offset moves both final values, so the bench
        cannot run over mismatch (three of eight samples refused at ss_hot).
      - medium
-     - open
-     - none yet (signoff/pending)
+     - The settling measure takes out the common offset of the two final
+       values before its 10 mV clipping guard (design failures 1.20).
+     - settle_full, settle_low and model; the Towpath-MDAC settling over
+       mismatch record (make settle-mismatch, outside CI), where one of
+       eight samples at ss_hot misses 20 ns (signoff/pending)
    * - R16
      - While pre is high nothing holds the first-stage outputs' common mode
        once the wake-up ties let go: they rest at 1.515 V against 0.83 V in

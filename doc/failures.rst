@@ -269,3 +269,63 @@ tt in full mode (17.98 ns) and +80 % at ss_cold in low-power mode (107.2 ns).
 Both limits, the integrator's at K times the output's, give +27.8 % at worst
 (ss_hot, low) for K = 1.5, +38.6 % for K = 2 and +56 % for K = 3. No fixed
 ratio follows the corners, so the first form and the pending row stay.
+
+1.18 Bootstrapped switch pairs beyond vdd
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The stress measure now reads every drain, gate and source pair of every device
+in every tp_bootsw of the stage. On deeea99 residue_full printed
+boot_pair_max_rel = 1.567 at tt and 1.660 at ff_hot: while a switch was
+closed, the source nw of the off cascode xwc floated up with the boosted wg
+and reached 2.82 V (tt) and 3.15 V (ff_hot). A PMOS from vdd now holds ng
+(gated by gdn) and nw (gated by wpd) while each pull-down is released, and no
+cascode pair is the worst any more. The figure is then 1.145 at tt, 1.160 at
+ss_cold and 1.335 at ff_hot, from logic nodes of the switch kicked past a
+rail at an edge (the NOR series node fm 0.21 V over vdda at ss_cold) and from
+ringing of the trapezoidal method (1.094 at ff_hot with gear). The boot_pairs
+row stays open.
+
+1.19 Decisions taken after the rising clk edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With each decision valid only from 0.5 ns after clk falls until the next
+rising edge, where it resets to 0, residue_full at tt on the cells of deeea99
+gave 25.97 mV. The latches in tp_sc close three inverters after clk rises,
+the reset reached them first, and the reference switches moved before phase 2
+fell 0.5 to 0.8 ns later. Each decision now passes four inverters of
+L = 0.5 um (0.46 ns at ff_cold to 0.82 ns at ss_hot) before its latch, longer
+than the clock's path, so a latch holds what was driven before the edge. The
+same bench then gave 0.61 mV at tt. settle_full, which steps a decision in a
+held phase 2, now times each step from the reference switches' gate drive;
+timed from the decision input as before it reads 20.59 ns at ss_hot, of which
+0.82 ns is the new input delay and about 0.4 ns the select logic.
+
+1.20 Settling refused under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The settling measure refused a step whose final value lay more than 10 mV from
++-0.8 V, its guard against a clipped output. A mismatch offset moves both
+finals the same way, so at ss_hot three of eight samples (seed 31337) were
+refused (finals 0.8167 and -0.7835 V). The measure now takes out the common
+offset of the finals and refuses a final left more than 10 mV from its
+target, which a clipped output still fails. Each step settles to its own
+final value. make settle-mismatch on 8ebfd10 measured all eight samples:
+18.81 to 20.67 ns against 20 ns, with one sample (seed 313370003) over.
+
+1.21 Output common mode 150 mV over vcm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+residue_full at tt on deeea99, rerun with the sense node, vbcm and the refresh
+plates saved, read the output common mode 14 to 147 mV over vcm where phase 2
+fell, still rising at the eighth conversion, while the sense node sat 34 mV
+under vbcm. The bootstrapped switches that set the sense-side refresh plates
+to vbcm (6 um NMOS) left about 4 fC of channel charge on each plate when
+phase 1 ended, and the refresh balanced it with the output common mode. These
+switches and the sense precharge are now minimum transmission gates, and the
+common mode fell to 45 to 62 mV under vcm at tt. The sense node then settled
+31 mV under vbcm, because the tail's fixed part runs under its ratio at its
+low drain voltage (0.115 V at ff_cold). The vbcm replica now runs 12 % over
+its share in both modes and 7 uA more in full mode, found over three settings
+(40, 45 and 50 uA in full mode), which centres tt within 15 mV. In low-power
+mode at ss_hot the precharge leaves the outputs at 1.2 V, so the sense
+capacitors start 0.3 V off and out_cm_low stays open with R16.
