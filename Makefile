@@ -55,10 +55,23 @@ build/layout/tp_core.lvs.spice: $(CORE_CELLS)
 cases:
 	tests/run_cases.sh
 
+# The configurations run side by side; each log is printed when all have ended.
 signoff: build
-	@status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
-test: build generated cases seq-test model-records-test signoff
+# The short tests run side by side ahead of the sign-off, which runs the
+# sequencer bench again and would share its build files.
+test: build generated
+	$(MAKE) -j3 cases seq-test model-records-test
+	$(MAKE) signoff
 
 # ---- Corner crossings, outside CI: writes doc/crossings.rst ---------------------------
 crossings: build

@@ -97,8 +97,10 @@ are those of vddd.
 Phase 1 runs while clk is high. Its early copy opens the summing-node
 switches about 0.4 ns before the input switches open, so the sample is taken
 on the bottom plates. Phase 2 rises at least 1 ns after clk falls and falls
-within about 0.7 ns of the next rising clk edge. The residue is valid at the
-fall of phase 2, where the next stage samples it.
+within about 0.7 ns of the next rising clk edge. The residue is specified
+0.3 ns before phase 2 falls. At the fall itself the opening switches already
+move the output by several millivolts, so the next stage must take its sample
+by then, on an early phase as this stage does.
 
 The figures below show the output after each 1.6 V step of the settling
 benches, with the error from its final value against the 1 mV band.
@@ -232,8 +234,8 @@ below, with the reason for each beside its device in the cell.
        Cc 1.55 pF (MIM), Rc about 390 Ohm (res_high_po)
    * - tp_cmfb
      - switched-capacitor common-mode loop on the tail
-     - Cs 60 fF, Cr 15 fF, sense PMOS with a cascode that power-down cuts,
-       1:8 mirror into the tail; the sense-side refresh plates and the sense
+     - Cs 60 fF, Cr 15 fF, sense PMOS 27.6/0.5 um with a cascode that
+       power-down cuts, 1:8 mirror into the tail; the sense-side refresh plates and the sense
        precharge switch through minimum transmission gates
    * - tp_core
      - tp_ota1, tp_ota2, tp_cmfb and both phase-1 shorts
@@ -241,8 +243,8 @@ below, with the reason for each beside its device in the cell.
        8/0.18 um PMOS and a first-stage output sink on sw_en
    * - tp_bias
      - ratioed cascode bias from iref, mode /4, power-down clamps
-     - 40 uA vbp and vbcp branches, a vbcm replica at 52 uA in full mode and
-       11 uA in low-power mode, and an 80 uA vcmi source, so every line
+     - 40 uA vbp and vbcp branches, a vbcm replica at 59 uA in full mode and
+       13 uA in low-power mode, and an 80 uA vcmi source, so every line
        settles inside the wake count; vcmi from an input replica over a tail
        replica
    * - tp_bootsw
@@ -500,9 +502,19 @@ before it, which the sequencer bench's row must catch. In the CI run of
 commit a0b090f every fault was caught: settle_full gave 21.7 to 40.6 ns
 against 20 ns with the output stages at half current, and the sequencer
 bench counted 213 failed checks with the early release.
+
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
-the Towpath-MDAC corner crossings.
+the Towpath-MDAC corner crossings. The corner crossings record predates the
+changes of design failures 1.18 to 1.21 and has not been rerun.
+
+Settling over mismatch is recorded outside CI by ``make settle-mismatch``,
+which runs settle_full at ss_hot over eight fixed-seed samples (ngspice seeds
+313370001 to 313370008) and writes the Towpath-MDAC settling over mismatch
+record, misses included. On commit 8ebfd10, before the changes of design
+failures 1.18, 1.19 and 1.21, the samples settled in 18.81 to 20.67 ns (mean
+19.66 ns) against 19.65 ns without mismatch. One sample took 20.67 ns and
+misses the 20 ns limit, so the finding stays open in signoff/pending.
 
 Every part of the specification is built. The rows still open are listed in
 signoff/pending with their reasons and in the README.

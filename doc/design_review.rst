@@ -13,7 +13,9 @@ was drawn, by working concrete cases through it by hand: headroom, range,
 stability and start-up at the worst corner, the sequencer's orders of events,
 and the CPU time of the longest run. A second reading of the plan added three
 cases (R1 to R3). A review of the first cut, measured by its benches, added
-R4 to R11. Each finding that held is listed below with its failing
+R4 to R11. A review of the landed stage, by reading and by rerunning the
+CI's own decks with more nodes saved, added R12 to R16 and the lesser findings
+at the end of the table. Each finding that held is listed below with its failing
 case, its severity, its fix and the bench or row that covers it. No limit of
 the specification was eased by any fix.
 
@@ -250,8 +252,15 @@ the specification was eased by any fix.
        still rising at the eighth. The CMFB refresh plates carry 34 to 41 fF
        of wiring against Cr = 15 fF.
      - high
-     - open
-     - none yet (signoff/pending)
+     - Minimum transmission gates set the sense-side refresh plates and
+       precharge the sense node, where bootstrapped switches left about 4 fC
+       on each plate every cycle, and the vbcm replica runs over its share to
+       make up for the tail's fixed part running under ratio (design
+       failures 1.21). The loop and noise decks take their held point after
+       six clock cycles. In low-power mode at ss_hot the precharge still
+       leaves the outputs 0.3 V high (R16), so out_cm_low stays open.
+     - out_cm_full and out_cm_low at every corner (residue_full and
+       residue_low)
    * - R14
      - The off pull-down cascodes of tp_bootsw see the boosted gate while
        their sources float: 2.055 V across a pair at ss, 1.9 V, -40 C
@@ -289,3 +298,30 @@ the specification was eased by any fix.
        bench takes from block decks at each corner, and checks every
        residue taken with ready high and every release against 250 ns.
      - seq_bench (logic_bench), model (model_settle)
+   * - L1
+     - core_ol loaded each output with Cf in series with 4 Cu as for 150 fF
+       units (116 fF), so core_ugf read high.
+     - low
+     - The load is Cf and four 200 fF units of tp_sc (about 160 fF) with the
+       stage's wire estimates; core_ugf fell from 735 to 843 MHz to 719 to
+       818 MHz and core_a0 did not move (signoff run of tp_core.toml at the
+       three corners of that configuration, commit a1c7882).
+     - core_a0, core_ugf
+   * - L2
+     - The README listed the low-power bootstrapped-gate figure as a met row,
+       but no row judged residue_low.boot_vmax_rel.
+     - low
+     - Row boot_stress_low at every corner.
+     - boot_stress_low
+   * - L3
+     - tp_cmfb's diode comment gave 1:4 where the tail's CMFB part is 8
+       times the diode.
+     - low
+     - Comment and datasheet say 1:8.
+     - none needed
+   * - L4
+     - The full-mode current by device ratios is 2.26 mA (4.06 mW), and the
+       supply power row relies on mirrors running about 5 % under ratio.
+     - low
+     - Stated in the datasheet's blocks section with the measured power.
+     - power_full

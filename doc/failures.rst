@@ -317,15 +317,16 @@ final value. make settle-mismatch on 8ebfd10 measured all eight samples:
 
 residue_full at tt on deeea99, rerun with the sense node, vbcm and the refresh
 plates saved, read the output common mode 14 to 147 mV over vcm where phase 2
-fell, still rising at the eighth conversion, while the sense node sat 34 mV
-under vbcm. The bootstrapped switches that set the sense-side refresh plates
-to vbcm (6 um NMOS) left about 4 fC of channel charge on each plate when
-phase 1 ended, and the refresh balanced it with the output common mode. These
-switches and the sense precharge are now minimum transmission gates, and the
-common mode fell to 45 to 62 mV under vcm at tt. The sense node then settled
-31 mV under vbcm, because the tail's fixed part runs under its ratio at its
-low drain voltage (0.115 V at ff_cold). The vbcm replica now runs 12 % over
-its share in both modes and 7 uA more in full mode, found over three settings
-(40, 45 and 50 uA in full mode), which centres tt within 15 mV. In low-power
-mode at ss_hot the precharge leaves the outputs at 1.2 V, so the sense
-capacitors start 0.3 V off and out_cm_low stays open with R16.
+fell, still rising at the eighth conversion. The bootstrapped switches that
+set the sense-side refresh plates to vbcm left about 4 fC of channel charge
+on each plate when phase 1 ended, and the refresh balanced it with the output
+common mode. They and the sense precharge are now minimum transmission
+gates. The common mode then sat 45 to 62 mV under vcm at tt, because the
+tail's fixed part runs under its ratio at its low drain voltage (0.115 V at
+ff_cold) and the sense node settles under vbcm to make it up. The vbcm
+replica now runs over its share (59 against 40 uA in full mode, 13 against
+10 uA in low-power mode, set over five trials), and the sense device and its
+replica are twice as wide, which cuts the sense voltage that a current error
+needs by 1.4 times. In low-power mode at ss_hot and ff_hot the precharge leaves the
+outputs near 1.2 V, so the sense capacitors start up to 0.3 V off and
+out_cm_low stays open with R16.
