@@ -61,12 +61,14 @@ xsycp  ycp   lowp  ycpx  vdda sky130_fd_pr__pfet_01v8 w=32 l=0.18 ad=9.28 as=9.2
 * at ff_cold in full mode), and its CMFB part makes up the rest, so the sense
 * node settles under the replica's own level. At the sense fingers' share
 * (40 uA) that put the output common mode 30 to 60 mV under vcm at tt. The
-* replica therefore runs over the share, and more in full mode, where the
-* tail sits lowest.
-xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=21.2 l=1 nf=4 ad=3.074 as=4.611 pd=22.36 ps=33.54                         ; 53 uA, 13 uA in low mode
-xm7f   m7f   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.86 ps=5.86                                 ; 6 uA more in full mode
+* replica therefore runs over its share, and more in full mode, where the tail
+* sits lowest. It cannot take more: a low-power wake starts its precharge in
+* full mode with the sense node held at vbcm and the loop open, and 14 uA
+* here drove the outputs up until residue_low clipped at ss_hot.
+xm7    vbcm  vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=18 l=1 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74                           ; 45 uA, 11 uA in low mode
+xm7f   m7f   vbn   vssa  vssa sky130_fd_pr__nfet_01v8 w=2.7 l=1 ad=0.783 as=0.783 pd=6.78 ps=6.78                                ; 7 uA more in full mode
 xs7f   vbcm  lowb  m7f   vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                  ; off in low mode
-xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=36.8 l=0.5 nf=8 ad=5.336 as=6.003 pd=39.12 ps=43.89                      ; four thirds of the sense device
+xdcm   vbcm  vbcm  vdda  vdda sky130_fd_pr__pfet_01v8 w=18.4 l=0.5 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34                      ; four sense fingers
 xcdm   vbcm  vssa sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                  ; 0.5 pF
 
 * ---- power-down clamps -----------------------------------------------------

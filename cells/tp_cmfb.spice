@@ -46,7 +46,7 @@ xprsp  sense preb  vbcm  vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as
 * The cascode's gate is the bias's vbcp, which power-down clamps to vdda. The
 * sense node floats in power-down, so the sense device alone would leave the
 * CMFB part of the tail on.
-xms    msd   sense vdda  vdda sky130_fd_pr__pfet_01v8 w=27.6 l=0.5 nf=6 ad=4.669 as=5.336 pd=34.23 ps=39.12                      ; 30 uA at vbcm, wide for gm: the output common mode moves by the tail error over 8 gm
+xms    msd   sense vdda  vdda sky130_fd_pr__pfet_01v8 w=13.8 l=0.5 nf=3 ad=2.668 as=2.668 pd=19.56 ps=19.56                      ; 30 uA at sense = vbcm
 xmc    vtcm  vbcp  msd   vdda sky130_fd_pr__pfet_01v8 w=13.8 l=0.35 nf=3 ad=2.668 as=2.668 pd=19.56 ps=19.56                     ; cascode, off in power-down
 xmd    vtcm  vtcm  vssa  vssa sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58                                ; 1:8 into the tail's CMFB part
 

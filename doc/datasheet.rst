@@ -234,7 +234,7 @@ below, with the reason for each beside its device in the cell.
        Cc 1.55 pF (MIM), Rc about 390 Ohm (res_high_po)
    * - tp_cmfb
      - switched-capacitor common-mode loop on the tail
-     - Cs 60 fF, Cr 15 fF, sense PMOS 27.6/0.5 um with a cascode that
+     - Cs 60 fF, Cr 15 fF, sense PMOS 13.8/0.5 um with a cascode that
        power-down cuts, 1:8 mirror into the tail; the sense-side refresh plates and the sense
        precharge switch through minimum transmission gates
    * - tp_core
@@ -243,8 +243,8 @@ below, with the reason for each beside its device in the cell.
        8/0.18 um PMOS and a first-stage output sink on sw_en
    * - tp_bias
      - ratioed cascode bias from iref, mode /4, power-down clamps
-     - 40 uA vbp and vbcp branches, a vbcm replica at 59 uA in full mode and
-       13 uA in low-power mode, and an 80 uA vcmi source, so every line
+     - 40 uA vbp and vbcp branches, a vbcm replica at 52 uA in full mode and
+       11 uA in low-power mode, and an 80 uA vcmi source, so every line
        settles inside the wake count; vcmi from an input replica over a tail
        replica
    * - tp_bootsw

@@ -257,8 +257,10 @@ the specification was eased by any fix.
        on each plate every cycle, and the vbcm replica runs over its share to
        make up for the tail's fixed part running under ratio (design
        failures 1.21). The loop and noise decks take their held point after
-       six clock cycles. In low-power mode at ss_hot the precharge still
-       leaves the outputs 0.3 V high (R16), so out_cm_low stays open.
+       six clock cycles. The row is still missed at ff_cold in full mode
+       and at ss_hot and ff_cold in low-power mode, and a larger replica
+       current drives a low-power wake's precharge into clipping, so both
+       wait for the precharge bias (R16).
      - out_cm_full and out_cm_low at every corner (residue_full and
        residue_low)
    * - R14

@@ -288,17 +288,16 @@ row stays open.
 1.19 Decisions taken after the rising clk edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With each decision valid only from 0.5 ns after clk falls until the next
-rising edge, where it resets to 0, residue_full at tt on the cells of deeea99
-gave 25.97 mV. The latches in tp_sc close three inverters after clk rises,
-the reset reached them first, and the reference switches moved before phase 2
-fell 0.5 to 0.8 ns later. Each decision now passes four inverters of
-L = 0.5 um (0.46 ns at ff_cold to 0.82 ns at ss_hot) before its latch, longer
-than the clock's path, so a latch holds what was driven before the edge. The
-same bench then gave 0.61 mV at tt. settle_full, which steps a decision in a
-held phase 2, now times each step from the reference switches' gate drive;
-timed from the decision input as before it reads 20.59 ns at ss_hot, of which
-0.82 ns is the new input delay and about 0.4 ns the select logic.
+With each decision valid only from 0.5 ns after clk falls to the next rising
+edge, where it resets, residue_full at tt on the cells of deeea99 gave
+25.97 mV: the tp_sc latches close three inverters after clk rises, so the
+reset reached the reference switches before phase 2 fell. Each decision now
+passes four inverters of L = 0.5 um (0.46 to 0.82 ns) ahead of its latch,
+longer than the clock's path, and the same bench gave 0.61 mV. settle_full,
+which steps a decision in a held phase 2, now times each step from the
+reference switches' gate drive. Timed from the decision input as before it
+read 20.59 ns at ss_hot, 0.82 ns of it the new input delay and about 0.4 ns
+the select logic.
 
 1.20 Settling refused under mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -315,18 +314,15 @@ final value. make settle-mismatch on 8ebfd10 measured all eight samples:
 1.21 Output common mode 150 mV over vcm
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-residue_full at tt on deeea99, rerun with the sense node, vbcm and the refresh
-plates saved, read the output common mode 14 to 147 mV over vcm where phase 2
-fell, still rising at the eighth conversion. The bootstrapped switches that
-set the sense-side refresh plates to vbcm left about 4 fC of channel charge
-on each plate when phase 1 ended, and the refresh balanced it with the output
-common mode. They and the sense precharge are now minimum transmission
-gates. The common mode then sat 45 to 62 mV under vcm at tt, because the
-tail's fixed part runs under its ratio at its low drain voltage (0.115 V at
-ff_cold) and the sense node settles under vbcm to make it up. The vbcm
-replica now runs over its share (59 against 40 uA in full mode, 13 against
-10 uA in low-power mode, set over five trials), and the sense device and its
-replica are twice as wide, which cuts the sense voltage that a current error
-needs by 1.4 times. In low-power mode at ss_hot and ff_hot the precharge leaves the
-outputs near 1.2 V, so the sense capacitors start up to 0.3 V off and
-out_cm_low stays open with R16.
+residue_full at tt on deeea99, rerun with the sense node and the refresh
+plates saved, read the output common mode 14 to 147 mV over vcm, still rising
+at the eighth conversion. The bootstrapped switches that set the sense-side
+refresh plates to vbcm left about 4 fC on each plate every cycle, which the
+refresh balanced with the common mode. They and the sense precharge are now
+minimum transmission gates. The common mode then sat 45 to 62 mV under vcm,
+because the tail's fixed part runs under ratio at its low drain voltage
+(0.115 V at ff_cold), and the vbcm replica now runs over its share (52 against
+40 uA in full mode, 11 against 10 uA in low mode). More, or a sense device
+twice as wide, made a low-power wake's precharge drive the outputs up until
+residue_low clipped at ss_hot, so out_cm_full (ff_cold) and out_cm_low
+(ss_hot) stay open until the precharge is biased (R16).
