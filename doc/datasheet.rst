@@ -262,6 +262,12 @@ below, with the reason for each beside its device in the cell.
      - wake-up and mode sequencer, sky130_fd_sc_hd
      - 8 registers, 26 cells
 
+By the ratios of its mirrors the stage draws about 2.27 mA in full mode
+(4.09 mW at 1.8 V). The tail's fixed part and the output stages' loads run
+about 5 % under their ratios at their low drain voltages, so the supply power
+at tt is 3.860 mW in the clean-clone CI run of 765addc. The margin of the
+full-mode power row rests on those mirrors running under ratio.
+
 5.1 Noise budget
 ~~~~~~~~~~~~~~~~
 
@@ -444,7 +450,7 @@ every port is labelled on metal in the top cell.
    (which ``make plots`` runs).
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
-in the CI run of commit a0b090f.
+in the clean-clone CI run of commit 765addc.
 
 .. list-table::
    :header-rows: 1
@@ -454,13 +460,13 @@ in the CI run of commit a0b090f.
    * - DRC, Magic (full rules) and KLayout (kit deck)
      - no violation in either
    * - LVS, netgen
-     - 503 devices and 22 ports match
+     - 371 devices and 22 ports match
    * - Area
-     - 108,316 um2
+     - 110,201 um2
    * - Extracted wiring capacitance
-     - 4,196 fF
+     - 3,972 fF
    * - Open-loop gain and unity-gain frequency, extracted, phase-2 load
-     - 89.2 to 90.1 dB and 735 to 843 MHz over tt, ss_cold and ff_hot
+     - 89.2 to 90.1 dB and 727 to 825 MHz over tt, ss_cold and ff_hot
 
 8. Verification
 ---------------
@@ -499,7 +505,7 @@ the output stages run at half their current and the slew rate that the model
 takes falls, which settle_full must catch. The fourth ends the sequencer's
 common-mode precharge at the edge where ready rises instead of one period
 before it, which the sequencer bench's row must catch. In the CI run of
-commit a0b090f every fault was caught: settle_full gave 21.7 to 40.6 ns
+commit 765addc every fault was caught: settle_full gave 22.4 to 40.2 ns
 against 20 ns with the output stages at half current, and the sequencer
 bench counted 213 failed checks with the early release.
 

@@ -223,8 +223,18 @@ the specification was eased by any fix.
        its 30 samples, residue_low and settle_low). The model bench, which
        runs settle_full's and settle_low's decks again beside its block decks,
        brought the CI run of commit a0b090f to 61.5 minutes, with 3255 s of
-       towpath rows and 356 s of faults. The aim of 30 minutes is not met
-       (open, signoff/pending).
+       towpath rows and 356 s of faults. Larger time steps where the
+       figures allow (settle_full 0.25 ns, settle_low 0.5 ns, offset,
+       residue and mode_switch 1 ns, each checked against the old figures
+       at tt and a hard corner), the residue read 0.3 ns ahead of phase 2's
+       fall, where it no longer follows the time step, two lanes of decks
+       in the model bench, and the short tests and both configurations run
+       side by side brought the clean-clone run of 765addc to 40.4
+       minutes (2190 s of rows, 188 s of faults), while the held
+       decks' six clock cycles (R13) added about 1500 CPU-seconds. The
+       aim of 30 minutes is not met (open, signoff/pending): the wake
+       bench's 20 us hold and the 21 residue_full runs are the largest
+       costs left.
      - the CI run time in the README
    * - R11
      - The phase generator's operating point converged only by the transient

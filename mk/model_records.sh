@@ -26,19 +26,11 @@ rm -rf "$out"
 mkdir -p "$out"
 
 # ---- Commit of the sources ---------------------------------------------------
-# The record itself is left out, so a rerun on a clean tree stays clean.
-commit=$(git rev-parse --short HEAD) || fail "not in a git work tree"
-if [ -n "$(git status --porcelain -- . ":(exclude)$doc")" ]; then
-  commit="$commit + changes"
-fi
+. mk/record_lib.sh
+record_commit
 
 # ---- Model bench on the transistors ------------------------------------------
-bench="$signoff sim signoff/towpath.toml model --corner $corner --out $out/sim"
-echo "model-records: $bench"
-start=$SECONDS
-$bench > "$out/sim.log" 2>&1
-bench_code=$?
-bench_s=$((SECONDS - start))
+record_bench model-records $signoff sim signoff/towpath.toml model --corner $corner --out $out/sim
 log=$out/sim/spec/model/$corner/command.log
 [ -s "$log" ] || fail "the model bench wrote no $log (exit $bench_code, see $out/sim.log)"
 if ! mk/model_params.sh "$log" > "$out/params.txt"; then
@@ -134,16 +126,6 @@ static() {
     t0 = 10 ^ (a0 / 20) * fb; printf "%.3f", 800 / (1 + t0) }'
 }
 
-title() { echo "$1"; printf '%*s\n' ${#1} '' | tr ' ' "$2"; echo; }
-# A tilde is a space that fmt must not break.
-para() { echo "$*" | fmt -w 78 | tr '~' ' '; echo; }
-duration() { echo "$(($1 / 60)) min $(($1 % 60)) s"; }
-table_row() {
-  local first=1 cell
-  for cell in "$@"; do
-    if [ $first = 1 ]; then echo "   * - $cell"; first=0; else echo "     - $cell"; fi
-  done
-}
 table_head() {
   echo ".. list-table::"
   echo "   :header-rows: 1"
