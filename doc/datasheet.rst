@@ -517,10 +517,10 @@ changes of design failures 1.18 to 1.21 and has not been rerun.
 Settling over mismatch is recorded outside CI by ``make settle-mismatch``,
 which runs settle_full at ss_hot over eight fixed-seed samples (ngspice seeds
 313370001 to 313370008) and writes the Towpath-MDAC settling over mismatch
-record, misses included. On commit 8ebfd10, before the changes of design
-failures 1.18, 1.19 and 1.21, the samples settled in 18.81 to 20.67 ns (mean
-19.66 ns) against 19.65 ns without mismatch. One sample took 20.67 ns and
-misses the 20 ns limit, so the finding stays open in signoff/pending.
+record, misses included. On commit 9796cab the samples settled in 18.76 to
+20.08 ns (mean 19.28 ns) against 19.23 ns without mismatch. One sample (seed
+313370003) took 20.08 ns and misses the 20 ns limit, so the finding stays
+open in signoff/pending.
 
 Every part of the specification is built. The rows still open are listed in
 signoff/pending with their reasons and in the README.

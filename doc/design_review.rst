@@ -293,7 +293,7 @@ the specification was eased by any fix.
        values before its 10 mV clipping guard (design failures 1.20).
      - settle_full, settle_low and model; the Towpath-MDAC settling over
        mismatch record (make settle-mismatch, outside CI), where one of
-       eight samples at ss_hot misses 20 ns (signoff/pending)
+       eight samples at ss_hot takes 20.08 ns (signoff/pending)
    * - R16
      - While pre is high nothing holds the first-stage outputs' common mode
        once the wake-up ties let go: they rest at 1.515 V against 0.83 V in

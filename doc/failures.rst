@@ -309,7 +309,8 @@ refused (finals 0.8167 and -0.7835 V). The measure now takes out the common
 offset of the finals and refuses a final left more than 10 mV from its
 target, which a clipped output still fails. Each step settles to its own
 final value. make settle-mismatch on 8ebfd10 measured all eight samples:
-18.81 to 20.67 ns against 20 ns, with one sample (seed 313370003) over.
+18.81 to 20.67 ns against 20 ns, and on 9796cab 18.76 to 20.08 ns, with the
+same sample (seed 313370003) over both times.
 
 1.21 Output common mode 150 mV over vcm
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
