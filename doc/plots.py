@@ -255,7 +255,7 @@ def plot_settle(sim, bench, footer, path):
     bottom.set_ylabel("|error| (V)")
     bottom.set_ylim(1e-5, 3)
     bottom.set_xlim(-0.1 * span, span)
-    bottom.set_xlabel("time after the decision edge (ns)")
+    bottom.set_xlabel("time after the reference switches change (ns)")
     bottom.legend(loc="upper right")
     finish(fig, footer, path)
 
