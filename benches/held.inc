@@ -34,7 +34,8 @@ Vpd    bias_pd 0      0
 * charged. Phase 1 runs with the CMFB precharged until tpre. Then ncyc clock
 * cycles of period tcyc refresh the CMFB until its output common mode has
 * converged, the last phase 1 ends at tp1 and phase 2 is held. The including
-* deck sets ncyc and tcyc and leaves more than ncyc*tcyc between tpre and tp1.
+* deck sets ncyc (at least 1) and tcyc and leaves more than ncyc*tcyc between
+* tpre and tp1.
 *
 * The transient's operating point is taken with phase 2 closed (the DC values),
 * because the open state leaves many nodes on leakage alone and its .op fails.
@@ -42,25 +43,23 @@ Vpd    bias_pd 0      0
 * the phase it holds. The cycle sources sit in series and are 0 V at DC.
 .param tc0   = {tp1 - ncyc*tcyc}
 .param tp2w  = {tcyc/2 - 2.2n}
-.param cyca  = {vdd*min(ncyc, 1)}
-.param cycn  = {max(ncyc, 1)}
 Vp1    p1s     p1c  dc 0     pwl(0 0 5n 0 5.2n {vdd} {tp1+0.4n} {vdd} {tp1+0.6n} 0)
-Vp1c   p1c     0    dc 0     pulse(0 {-cyca} {tc0+0.4n} 0.2n 0.2n {tp2w+1.6n} {tcyc} {cycn})
+Vp1c   p1c     0    dc 0     pulse(0 {-vdd} {tc0+0.4n} 0.2n 0.2n {tp2w+1.6n} {tcyc} {ncyc})
 Rp1    p1s     p1     50
 Vp1b   p1bs    p1bc dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 {tp1+0.4n} 0 {tp1+0.6n} {vdd})
-Vp1bc  p1bc    0    dc 0     pulse(0 {cyca} {tc0+0.4n} 0.2n 0.2n {tp2w+1.6n} {tcyc} {cycn})
+Vp1bc  p1bc    0    dc 0     pulse(0 {vdd} {tc0+0.4n} 0.2n 0.2n {tp2w+1.6n} {tcyc} {ncyc})
 Rp1b   p1bs    p1b    50
 Vp1e   p1es    p1ec dc 0     pwl(0 0 5n 0 5.2n {vdd} {tp1} {vdd} {tp1+0.2n} 0)
-Vp1ec  p1ec    0    dc 0     pulse(0 {-cyca} {tc0} 0.2n 0.2n {tp2w+2n} {tcyc} {cycn})
+Vp1ec  p1ec    0    dc 0     pulse(0 {-vdd} {tc0} 0.2n 0.2n {tp2w+2n} {tcyc} {ncyc})
 Rp1e   p1es    p1e    50
 Vp1eb  p1ebs   p1ebc dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 {tp1} 0 {tp1+0.2n} {vdd})
-Vp1ebc p1ebc   0    dc 0     pulse(0 {cyca} {tc0} 0.2n 0.2n {tp2w+2n} {tcyc} {cycn})
+Vp1ebc p1ebc   0    dc 0     pulse(0 {vdd} {tc0} 0.2n 0.2n {tp2w+2n} {tcyc} {ncyc})
 Rp1eb  p1ebs   p1eb   50
 Vp2    p2s     p2c  dc {vdd} pwl(0 0 {tp1+1.1n} 0 {tp1+1.3n} {vdd})
-Vp2c   p2c     0    dc 0     pulse(0 {cyca} {tc0+1.1n} 0.2n 0.2n {tp2w-0.2n} {tcyc} {cycn})
+Vp2c   p2c     0    dc 0     pulse(0 {vdd} {tc0+1.1n} 0.2n 0.2n {tp2w-0.2n} {tcyc} {ncyc})
 Rp2    p2s     p2     50
 Vp2b   p2bs    p2bc dc 0     pwl(0 {vdd} {tp1+1.1n} {vdd} {tp1+1.3n} 0)
-Vp2bc  p2bc    0    dc 0     pulse(0 {-cyca} {tc0+1.1n} 0.2n 0.2n {tp2w-0.2n} {tcyc} {cycn})
+Vp2bc  p2bc    0    dc 0     pulse(0 {-vdd} {tc0+1.1n} 0.2n 0.2n {tp2w-0.2n} {tcyc} {ncyc})
 Rp2b   p2bs    p2b    50
 Vpre   pres    0  dc 0     pwl(0 0 5n 0 5.2n {vdd} {tpre} {vdd} {tpre+0.2n} 0)
 Rpre   pres    pre    50

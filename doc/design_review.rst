@@ -281,8 +281,9 @@ the specification was eased by any fix.
      - A PMOS from vdd holds each cascode source while its pull-down is
        released (xgu by gdn, xwu by wpd), and the stress measure reads every
        pair of every device of every switch (design failures 1.18). The
-       pairs still exceed vdd at switching edges of the switch's logic, so
-       the row is unmet.
+       pairs still exceed vdd at switching edges of the switch's logic
+       (input edges coupled onto nodes of a few fF), so the row is unmet;
+       a finer time step and loaded logic nodes were tried and not kept.
      - boot_pairs at every corner (residue_full, open in signoff/pending)
    * - R15
      - settle_full refuses a step whose final value is more than 10 mV from

@@ -273,17 +273,17 @@ ratio follows the corners, so the first form and the pending row stay.
 1.18 Bootstrapped switch pairs beyond vdd
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The stress measure now reads every drain, gate and source pair of every device
-in every tp_bootsw of the stage. On deeea99 residue_full printed
-boot_pair_max_rel = 1.567 at tt and 1.660 at ff_hot: while a switch was
-closed, the source nw of the off cascode xwc floated up with the boosted wg
-and reached 2.82 V (tt) and 3.15 V (ff_hot). A PMOS from vdd now holds ng
-(gated by gdn) and nw (gated by wpd) while each pull-down is released, and no
-cascode pair is the worst any more. The figure is then 1.145 at tt, 1.160 at
-ss_cold and 1.335 at ff_hot, from logic nodes of the switch kicked past a
-rail at an edge (the NOR series node fm 0.21 V over vdda at ss_cold) and from
-ringing of the trapezoidal method (1.094 at ff_hot with gear). The boot_pairs
-row stays open.
+Cause: on deeea99 the off cascode xwc's source nw floated up with the boosted
+wg, to 2.82 V (boot_pair_max_rel 1.567 at tt). Fix: PMOS from vdd hold ng and
+nw while each pull-down is released. Left (1.156 to 1.253 in CI): input edges
+coupled through gate-drain overlaps onto logic nodes of a few fF. Attempts
+beyond the fix, rerun by hand on 037f6d3: (2) a 0.1 ns largest step in place
+of 1 ns, where one step had taken p1e and late together and left the NOR node
+gm at 2.25 V for a phase: 1.202 to 1.139 at ff_cold, 1.156 to 1.103 at tt;
+the row keeps the 1 ns step, whose figure is higher. (3) bootsw_unit at
+ff_cold, nw 2.025 V (gear 2.013 V, so physical): ideal 5 fF on gm, fm, ng,
+nw, qg and dd gave 1.987 V, 20 fF 2.104 V (worst moved to xd2p and xxn1,
+boost delay 0.70 to 0.89 ns). Not kept; the row stays pending.
 
 1.19 Decisions taken after the rising clk edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
