@@ -265,7 +265,7 @@ below, with the reason for each beside its device in the cell.
 By the ratios of its mirrors the stage draws about 2.27 mA in full mode
 (4.09 mW at 1.8 V). The tail's fixed part and the output stages' loads run
 about 5 % under their ratios at their low drain voltages, so the supply power
-at tt is 3.860 mW in the clean-clone CI run of 765addc. The margin of the
+at tt is 3.860 mW in the clean-clone CI run of a10a40f. The margin of the
 full-mode power row rests on those mirrors running under ratio.
 
 5.1 Noise budget
@@ -450,7 +450,7 @@ every port is labelled on metal in the top cell.
    (which ``make plots`` runs).
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
-in the clean-clone CI run of commit 765addc.
+in the clean-clone CI run of commit a10a40f.
 
 .. list-table::
    :header-rows: 1
@@ -505,7 +505,7 @@ the output stages run at half their current and the slew rate that the model
 takes falls, which settle_full must catch. The fourth ends the sequencer's
 common-mode precharge at the edge where ready rises instead of one period
 before it, which the sequencer bench's row must catch. In the CI run of
-commit 765addc every fault was caught: settle_full gave 22.4 to 40.2 ns
+commit a10a40f every fault was caught: settle_full gave 22.4 to 40.2 ns
 against 20 ns with the output stages at half current, and the sequencer
 bench counted 213 failed checks with the early release.
 

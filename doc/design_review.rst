@@ -231,10 +231,17 @@ the specification was eased by any fix.
        in the model bench, and the short tests and both configurations run
        side by side brought the clean-clone run of 765addc to 40.4
        minutes (2190 s of rows, 188 s of faults), while the held
-       decks' six clock cycles (R13) added about 1500 CPU-seconds. The
-       aim of 30 minutes is not met (open, signoff/pending): the wake
-       bench's 20 us hold and the 21 residue_full runs are the largest
-       costs left.
+       decks' six clock cycles (R13) added about 1500 CPU-seconds. A
+       clean-clone run of a10a40f, whose cells and figures equal those of
+       765addc to the last digit, took 20.0 minutes with nothing else
+       running on the 8 cores (1082 s of rows, 92 s of faults), so most of
+       the 40.4 minutes was time shared with other runs. The aim of 30
+       minutes is met on 8 cores. Build and sign-off need about 146
+       CPU-minutes (a run of 037f6d3 timed alone), so on four cores or
+       fewer it would not be; the largest costs are the 21
+       residue_full runs (about 1400 CPU-s), the model bench, which runs
+       settle_full's and settle_low's decks again (about 800 of its
+       1400 CPU-s), and the wake bench's 20 us hold (about 770 CPU-s).
      - the CI run time in the README
    * - R11
      - The phase generator's operating point converged only by the transient

@@ -40,9 +40,9 @@ describes its use and gives every figure.
 
 ## Results
 
-The figures below come from the sign-off run of commit 765addc made by
-`.ci/run` on a clean clone (2026-12-26; 40.4 minutes in all on 8 cores, of
-which the towpath configuration's rows took 2190 s and its faults 188 s), at
+The figures below come from the sign-off run of commit a10a40f made by
+`.ci/run` on a clean clone (2026-12-26; 20.0 minutes in all on 8 cores, of
+which the towpath configuration's rows took 1082 s and its faults 92 s), at
 the five corners of the specification (tt, ss_cold, ss_hot, ff_hot,
 ff_cold), and the drawn core's figures from `signoff run
 signoff/tp_core.toml` in the same run. That run ended SIGNOFF OPEN on
@@ -88,8 +88,8 @@ The residue benches read the output 0.3 ns before phase 2 falls and drive
 each decision only from 0.5 ns after clk falls to the next rising clk edge;
 the settling benches time each step from the reference switches' gate drive
 (datasheet sections 3.1 and 3.2). The open findings R15 and R16 of the
-Towpath-MDAC design review stand in `signoff/pending`, with the CI run time,
-which is over the aim of 30 minutes.
+Towpath-MDAC design review stand in `signoff/pending`. The CI run above took
+20.0 minutes on 8 cores, within the specification's aim of 30 minutes.
 
 The main bench (`make`) prints the residue figures of eight conversions at
 20 MS/s at the typical corner.
