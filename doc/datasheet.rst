@@ -511,8 +511,11 @@ bench counted 213 failed checks with the early release.
 
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
-the Towpath-MDAC corner crossings. The corner crossings record predates the
-changes of design failures 1.18 to 1.21 and has not been rerun.
+the Towpath-MDAC corner crossings. That record was rerun on commit b7de87e,
+whose cells and benches are those of a10a40f: every run ended cleanly and
+every row printed at a crossing was met (49 row lines). bootsw_unit, which no
+row gates there, prints its largest terminal pair at 1.06 to 1.10 times vdd,
+as the boot_pairs row finds at the corners (pending).
 
 Settling over mismatch is recorded outside CI by ``make settle-mismatch``,
 which runs settle_full at ss_hot over eight fixed-seed samples (ngspice seeds
