@@ -1,8 +1,8 @@
 # ==============================================================================
 # record_lib.sh  shared steps of the record scripts
 # ==============================================================================
-# Sourced by mk/model_records.sh and mk/settle_mismatch.sh, which set out and
-# doc and define fail.
+# Sourced by mk/model_records.sh, mk/settle_mismatch.sh and mk/crossings.sh,
+# which set out and doc and define fail.
 
 # ---- Commit of the sources ---------------------------------------------------
 # The record itself is left out, so a rerun on a clean tree stays clean.
