@@ -511,7 +511,7 @@ bench counted 213 failed checks with the early release.
 
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
-the Towpath-MDAC corner crossings. That record was rerun on commit b7de87e,
+the Towpath-MDAC corner crossings. That record was rerun on commit db37d18,
 whose cells and benches are those of a10a40f: every run ended cleanly and
 every row printed at a crossing was met (49 row lines). bootsw_unit, which no
 row gates there, prints its largest terminal pair at 1.06 to 1.10 times vdd,
