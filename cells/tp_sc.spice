@@ -36,34 +36,54 @@ xsin3    vdda vssa inn  bn3  p1   tp_bootsw
 
 * ---- references, phase 2 ---------------------------------------------------
 * p side: refp on dec_up, refn on dec_dn, else vcm. n side the opposite.
+* The vcm switch boosts its gate 0.6 ns (ff) to 1.3 ns (ss) after selc, and
+* until then a plate coming down from refp barely moves, its NMOS source at
+* vcm with about 0.7 V of gate drive. A plain transmission gate beside it
+* carries the plate most of the way at once; the boosted NMOS finishes it.
 * unit 0
 xrpp0    bp0     selub0  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58 ; 265 ohm at 1.3 V, ss_hot
 xrnp0    bp0     seld0   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 ; 247 ohm at 0.5 V, ss_hot
 xcmp0    vdda vssa vcm  bp0  selc0 tp_bootsw
+xcqp0    bp0     selcb0  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58 ; passes the plate from refp
+xcrp0    bp0     selc0   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58 ; from refn
 xrpn0    bn0     seldb0  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnn0    bn0     selu0   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmn0    vdda vssa vcm  bn0  selc0 tp_bootsw
+xcqn0    bn0     selcb0  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrn0    bn0     selc0   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 * unit 1
 xrpp1    bp1     selub1  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnp1    bp1     seld1   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmp1    vdda vssa vcm  bp1  selc1 tp_bootsw
+xcqp1    bp1     selcb1  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrp1    bp1     selc1   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xrpn1    bn1     seldb1  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnn1    bn1     selu1   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmn1    vdda vssa vcm  bn1  selc1 tp_bootsw
+xcqn1    bn1     selcb1  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrn1    bn1     selc1   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 * unit 2
 xrpp2    bp2     selub2  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnp2    bp2     seld2   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmp2    vdda vssa vcm  bp2  selc2 tp_bootsw
+xcqp2    bp2     selcb2  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrp2    bp2     selc2   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xrpn2    bn2     seldb2  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnn2    bn2     selu2   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmn2    vdda vssa vcm  bn2  selc2 tp_bootsw
+xcqn2    bn2     selcb2  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrn2    bn2     selc2   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 * unit 3
 xrpp3    bp3     selub3  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnp3    bp3     seld3   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmp3    vdda vssa vcm  bp3  selc3 tp_bootsw
+xcqp3    bp3     selcb3  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrp3    bp3     selc3   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xrpn3    bn3     seldb3  refp    vdda  sky130_fd_pr__pfet_01v8 w=26    l=0.15 ad=7.54   as=7.54   pd=52.58  ps=52.58
 xrnn3    bn3     selu3   refn    vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 xcmn3    vdda vssa vcm  bn3  selc3 tp_bootsw
+xcqn3    bn3     selcb3  vcm     vdda  sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xcrn3    bn3     selc3   vcm     vssa  sky130_fd_pr__nfet_01v8 w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * ---- decision latches and select logic -------------------------------------
 * Latches are transparent while clk is low and hold from its rising edge (dlat)
@@ -142,8 +162,10 @@ xgc0n0   nc0     p2      gc0s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xgc0n1   gc0s0   p1b     gc0s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc0n2   gc0s1   uqb0    gc0s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc0n3   gc0s2   dqb0    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc0p    selc0   nc0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xbc0n    selc0   nc0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xbc0p    selc0   nc0     vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58 ; two switches and the 8 um NMOS gates
+xbc0n    selc0   nc0     vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcc0p    selcb0  selc0   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58 ; 12 um PMOS gates
+xcc0n    selcb0  selc0   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 * unit 1
 xeu10p   up1a    dec_up1 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xeu10n   up1a    dec_up1 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -207,8 +229,10 @@ xgc1n0   nc1     p2      gc1s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xgc1n1   gc1s0   p1b     gc1s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc1n2   gc1s1   uqb1    gc1s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc1n3   gc1s2   dqb1    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc1p    selc1   nc1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xbc1n    selc1   nc1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xbc1p    selc1   nc1     vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xbc1n    selc1   nc1     vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcc1p    selcb1  selc1   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcc1n    selcb1  selc1   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 * unit 2
 xeu20p   up2a    dec_up2 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xeu20n   up2a    dec_up2 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -272,8 +296,10 @@ xgc2n0   nc2     p2      gc2s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xgc2n1   gc2s0   p1b     gc2s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc2n2   gc2s1   uqb2    gc2s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc2n3   gc2s2   dqb2    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc2p    selc2   nc2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xbc2n    selc2   nc2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xbc2p    selc2   nc2     vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xbc2n    selc2   nc2     vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcc2p    selcb2  selc2   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcc2n    selcb2  selc2   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 * unit 3
 xeu30p   up3a    dec_up3 vdda    vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xeu30n   up3a    dec_up3 vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -337,8 +363,10 @@ xgc3n0   nc3     p2      gc3s0   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad
 xgc3n1   gc3s0   p1b     gc3s1   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc3n2   gc3s1   uqb3    gc3s2   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
 xgc3n3   gc3s2   dqb3    vssa    vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xbc3p    selc3   nc3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=1.68  l=0.18 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xbc3n    selc3   nc3     vssa    vssa  sky130_fd_pr__nfet_01v8 w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xbc3p    selc3   nc3     vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xbc3n    selc3   nc3     vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xcc3p    selcb3  selc3   vdda    vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.18 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xcc3n    selcb3  selc3   vssa    vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ---- wire -------------------------------------------------------------------
 cw1      sump    vssa 4f
@@ -371,5 +399,9 @@ cw27     selub3  vssa 2f
 cw28     seld3   vssa 2f
 cw29     seldb3  vssa 2f
 cw30     selc3   vssa 2f
+cw31     selcb0  vssa 2f
+cw32     selcb1  vssa 2f
+cw33     selcb2  vssa 2f
+cw34     selcb3  vssa 2f
 
 .ends tp_sc

@@ -102,12 +102,17 @@ within about 0.7 ns of the next rising clk edge. The residue is specified
 move the output by several millivolts, so the next stage must take its sample
 by then, on an early phase as this stage does.
 
-The figures below show the output after each 1.6 V step of the settling
-benches, with the error from its final value against the 1 mV band.
+The settling benches hold phase 2 after one conversion of a -0.2 V input and
+step the output four times between -0.8 V and +0.8 V: unit 0 from refp to
+refn, units 0 and 1 back onto vcm, the same units from vcm to refn, and unit
+0 from refn to refp. Each step is timed from the gate drive of the switch
+that closes, and the settling time is that of the slowest step. The figures
+below show the output after each step, with the error from its final value
+against the 1 mV band.
 
 .. figure:: settle_full.png
 
-   Full mode: settling after the rising and the falling 1.6 V step, from
+   Full mode: settling after each of the four 1.6 V steps, from
    ``make plots`` (bench settle_full, tt, tp_core extracted with capacitance
    only, other blocks schematic; the commit is printed under the plot).
 
@@ -254,7 +259,9 @@ below, with the reason for each beside its device in the cell.
      - unit capacitors, Cf, sampling and reference switches, decision
        latches
      - Cu = Cf = 200 fF MIM units, refp PMOS 26/0.15 um, refn NMOS 8/0.15 um,
-       four 0.42/0.5 um inverters ahead of each decision latch
+       vcm through a bootstrapped switch with a 12/0.15 um PMOS and an
+       8/0.15 um NMOS beside it, four 0.42/0.5 um inverters ahead of each
+       decision latch
    * - tp_clkgen
      - non-overlapping phases, early phase 1, latch clock
      - 72 transistors

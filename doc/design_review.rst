@@ -32,7 +32,7 @@ the specification was eased by any fix.
      - A settling step from -0.8 V asked for -2.4 V, beyond both rails, and a
        clipped output can still print a short settling time.
      - high
-     - Zero input, one unit capacitor moved from refp to refn and back, so the
+     - A -0.2 V input, with units moved between refp, refn and vcm, so the
        output steps between -0.8 V and +0.8 V. The deck fails when a final
        value is more than 10 mV from its target.
      - settle_full, settle_low (both directions)
@@ -310,6 +310,12 @@ the specification was eased by any fix.
      - medium
      - open
      - none yet (signoff/pending)
+   * - R23
+     - No settling step closed a vcm switch, whose boost lags its select by
+       up to 1.3 ns. Back onto vcm, ss_hot settled in 20.41 ns.
+     - medium
+     - A transmission gate beside each vcm switch (design failures 1.22).
+     - settle_full, settle_low (t_vcm_ns)
    * - M1
      - The sequencer's bench judged tp_seq against a phase generator alone,
        so nothing showed that the stage is settled when ready rises.

@@ -327,3 +327,26 @@ because the tail's fixed part runs under ratio at its low drain voltage
 twice as wide, made a low-power wake's precharge drive the outputs up until
 residue_low clipped at ss_hot, so out_cm_full (ff_cold) and out_cm_low
 (ss_hot) stay open until the precharge is biased (R16).
+
+1.22 Settling of 20.41 ns back onto vcm
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+settle_full moved only unit 0 between refp and refn, so none of its steps
+waited for a vcm switch. With steps onto vcm and off it added (units 0 and 1
+between the references and vcm, -0.2 V input), settle_full at ss_hot on the
+cells of ae03fd2 gave 20.41 ns for the step back onto vcm against 18.73 to
+19.23 ns for the others. Rerun by hand with the plates saved, bn0 stayed at
+1.33 to 1.38 V for the first 1.3 ns after selc0 rose: until its boost the
+vcm switch's gate sits near 1.55 V with its source at vcm, and the NMOS is
+off. bp0, coming up from refn, rose only to 0.76 V in that time. Each vcm
+switch now has a plain transmission gate beside it (PMOS 12/0.15 um on
+selcb, NMOS 8/0.15 um on selc, select driver 4/2 um), which the boosted NMOS
+finishes. The same step took 19.85 ns with a 4 um PMOS alone, 19.63 ns with
+8 um, 19.48 ns with 16 um, 19.39 ns with 8 um and a 4 um NMOS, and 19.29 ns
+with the gate kept. settle_low at ss_hot moved from 42.36 to 44.92 ns,
+because its held phase 2 now starts with the output common mode at 0.90 V
+rather than 1.12 V. The gates' leakage to vcm holds the bottom plates at
+0.31 V in power-down rather than 0.18 V, the summing nodes are kicked less
+at the release, and the precharge then holds the outputs at vcm where
+before they stayed at 1.19 V. This also brings residue_low's output common
+mode at ss_hot from 124 to 7 mV.

@@ -26,7 +26,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 MODES = {"full": "Full mode (20 MS/s)", "low": "Low mode (5 MS/s)"}
 
-BLUE, ORANGE, GREY = "tab:blue", "tab:orange", "0.45"
+# The settling benches' steps, in the order of their edges
+STEPS = ("unit 0 refp to refn", "units 0, 1 onto vcm", "units 0, 1 vcm to refn",
+         "unit 0 refn to refp")
+
+BLUE, ORANGE, GREEN, RED, GREY = "tab:blue", "tab:orange", "tab:green", "tab:red", "0.45"
 
 plt.rcParams.update({
     "font.size":        8,
@@ -46,7 +50,8 @@ class PlotError(Exception):
 # Lines added to signoff's decks
 # ==============================================================================
 # Each block goes in just before its anchor line. The bench's settling
-# measure keeps only the slower step, so the block repeats it for each step.
+# measure prints no edge or final with each step's time, so the block
+# measures each step again.
 SETTLE_LINES = """\
 .control
 set wr_singlescale
@@ -236,10 +241,11 @@ def plot_settle(sim, bench, footer, path):
 
     span = 3.0 * t_settle
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for (edge, final, settle), colour in zip(steps, (BLUE, ORANGE)):
+    if len(steps) != len(STEPS):
+        raise PlotError(f"{bench}: {len(steps)} steps, the plot names {len(STEPS)}")
+    for (edge, final, settle), name, colour in zip(steps, STEPS, (BLUE, ORANGE, GREEN, RED)):
         window = (time >= edge - 0.1 * span) & (time <= edge + span)
         after = 1e9 * (time[window] - edge)
-        name = "rising step" if final > 0 else "falling step"
         top.plot(after, vd[window], color=colour, label=f"{name}, final {final:+.4f} V")
         error = np.maximum(np.abs(vd[window] - final), 1e-7)
         bottom.semilogy(after, error, color=colour, label=f"{name}, 1 mV at {settle:.2f} ns")
@@ -250,12 +256,12 @@ def plot_settle(sim, bench, footer, path):
                 va="center", ha="left", fontsize=7)
     top.set_ylabel("outp - outn (V)")
     top.set_ylim(-1.0, 1.0)
-    top.legend(loc="center right")
+    top.legend(loc="center right", fontsize=6)
     top.set_title(f"{MODES[mode]}: 1.6 V output steps, t_settle = {t_settle:.2f} ns")
     bottom.set_ylabel("|error| (V)")
     bottom.set_ylim(1e-5, 3)
     bottom.set_xlim(-0.1 * span, span)
-    bottom.set_xlabel("time after the reference switches change (ns)")
+    bottom.set_xlabel("time after the closing switch's gate drive (ns)")
     bottom.legend(loc="upper right")
     finish(fig, footer, path)
 

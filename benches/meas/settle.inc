@@ -4,7 +4,8 @@
 * Needs vd (differential output), tedge (decision edges, s), target (final
 * values, V, both signs) and tfinal (s after each edge where the final value
 * is read) in the current plot. Prints each final value and their common
-* offset, and t_settle_ns only when every check has passed.
+* offset, each step's settling time (settle_step_ns, also kept in the vector
+* settle_times, s) and t_settle_ns only when every check has passed.
 .control
 
 * ---- Inputs ------------------------------------------------------------------
@@ -64,6 +65,7 @@ if settle_ok
 
 * ---- Settling, each step to its own final ------------------------------------
   let settle_worst = 0
+  let settle_times = vector(settle_n)
   let settle_i = 0
   while settle_i < settle_n
     let settle_t0 = tedge[settle_i]
@@ -71,11 +73,15 @@ if settle_ok
     let settle_err = abs(vd - settle_fin[settle_i])
     let settle_last = 0
     meas tran settle_last when settle_err=1m cross=last from=$&settle_t0 to=$&settle_t1
+    let settle_time = settle_last - settle_t0
+    let settle_times[settle_i] = settle_time
     if settle_last <= settle_t0
       echo "Error: settle: no 1 mV crossing after the edge at $&settle_t0 s"
       let settle_ok = 0
+    else
+      let settle_step = 1e9 * settle_time
+      echo "settle_step_ns = $&settle_step"
     end
-    let settle_time = settle_last - settle_t0
     if settle_time > settle_worst
       let settle_worst = settle_time
     end

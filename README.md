@@ -86,8 +86,9 @@ transistors. Every row at every corner is in datasheet section 4.
 
 The residue benches read the output 0.3 ns before phase 2 falls and drive
 each decision only from 0.5 ns after clk falls to the next rising clk edge;
-the settling benches time each step from the reference switches' gate drive
-(datasheet sections 3.1 and 3.2). The open findings R15 and R16 of the
+the settling benches step units between the references and vcm and time each
+step from the gate drive of the switch that closes (datasheet sections 3.1
+and 3.2). The open findings R15 and R16 of the
 Towpath-MDAC design review stand in `signoff/pending`. The CI run above took
 20.0 minutes on 8 cores, within the specification's aim of 30 minutes.
 
