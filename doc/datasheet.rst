@@ -70,7 +70,9 @@ are those of vddd.
    * - pd
      - in
      - logic
-     - power-down, asserted high, released on a falling clk edge
+     - power-down, asserted high, released on a falling clk edge. pd must be
+       high while the supplies come up, because it is the sequencer's only
+       reset.
    * - mode
      - in
      - logic
@@ -155,7 +157,9 @@ row at every corner covers both times.
 
 pd asserts asynchronously. It cuts the reference, opens every switch and
 drops ready, and every bootstrap capacitor then charges for the whole
-power-down. The clock may stop while pd is high. pd must be released on a
+power-down. The power-down current of section 4 holds with clk stopped, at
+either level. A running clock draws more. pd must be high while the supplies
+come up, because it is the sequencer's only reset. pd must be released on a
 falling clk edge. The first rising edge after the release starts a count of
 three periods that holds phase 1 with the common-mode loop precharged. The
 precharge ends one period before ready rises.
@@ -195,10 +199,11 @@ mode already high takes one period more than in full mode.
 
 The stage is judged by the sign-off command at the five corners of section 8.
 The table below gives each row of the specification and of the project at
-every corner. A row that stands in signoff/pending is still open and says so
-in the README. The noise rows are estimates from .noise of the held phase 2,
-because ngspice has no periodic noise analysis and its devices are silent in
-transient.
+every corner. The open-loop gain A0 is read at 10 kHz and lies under the DC
+gain in low-power mode. A row that stands in signoff/pending is still open
+and says so in the README. The noise rows are estimates from .noise of the
+held phase 2, because ngspice has no periodic noise analysis and its devices
+are silent in transient.
 
 .. include:: characteristics.rst
 
@@ -407,8 +412,9 @@ and vt = 4 vin - k vref the ideal residue, it integrates
     dv/dt = a p2 (y - v),
 
 in 5 ps steps during phase 2, where T0 = A0 F is the loop gain at DC, so the
-output settles to vt T0 / (1 + T0) with the static gain error. wu and p2 are
-the two-pole loop with the measured crossover fu and phase margin pm
+output settles to vt T0 / (1 + T0) with the static gain error. A0 is read at
+10 kHz and lies under the DC gain in low-power mode. wu and p2 are the
+two-pole loop with the measured crossover fu and phase margin pm
 (p2 = wc tan(pm), wu = wc (1 + (wc / p2)^2)^0.5, pm taken as at most 89 deg).
 After bias_pd falls, the bias share a is 0 for t_wake and then approaches 1
 as 1 - exp(-t / tau_wake). Phase 1 samples vin and resets y and v, and each
@@ -530,7 +536,9 @@ which runs settle_full at ss_hot over eight fixed-seed samples (ngspice seeds
 record, misses included. On commit 9796cab the samples settled in 18.76 to
 20.08 ns (mean 19.28 ns) against 19.23 ns without mismatch. One sample (seed
 313370003) took 20.08 ns and misses the 20 ns limit, so the finding stays
-open in signoff/pending.
+open in signoff/pending. After a precharge with the bias on, as after every
+mode change, the output common mode starts high and some mismatch samples at
+ss_hot settle far beyond 20 ns.
 
 Every part of the specification is built. The rows still open are listed in
 signoff/pending with their reasons and in the README.

@@ -65,7 +65,7 @@ transistors. Every row at every corner is in datasheet section 4.
 | First conversion after ready (wake_settled) | ≤ 1 mV | 0.020 to 0.20 mV | extracted | met |
 | Output noise at 85 °C, full / low (estimate from .noise) | ≤ 500 µV | 415.9 to 455.1 µV / 394.2 to 439.4 µV | extracted | met |
 | Supply power, full mode, tt (power_full) | ≤ 4 mW | 3.860 mW | extracted | met |
-| Power-down current, ff_hot (power_down) | ≤ 2 µA | 0.32 µA | extracted | met |
+| Power-down current, ff_hot, clk stopped (power_down) | ≤ 2 µA | 0.32 µA | extracted | met |
 | Model's 1 mV settling against the transistors, both modes (model_settle) | ≤ 15 % | 3.3 to 15.0 % (15.02 % at ff_cold) | model | unmet, pending |
 | Sequencer bench around the model and reset test | 0 failures, 0 unknown | 0, 0 (618 residues within 1 mV, worst wake 174.8 ns) | logic | met |
 | Sequencer flow: violations, setup, hold slack | 0, ≥ 0, ≥ 0 | 0, 9.39 ns, 0.205 ns | routed | met |
