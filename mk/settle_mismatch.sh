@@ -38,15 +38,16 @@ figure() { sed -n "s/^$2 = \([-+0-9.eE]*\)\$/\1/p" "$1" | tail -n 1; }
 finals() { sed -n 's/^settle_final_v = \([-+0-9.eE]*\)$/\1/p' "$1" | head -n 2 | tr '\n' ' '; }
 fixed() { [ -n "$1" ] && awk -v x="$1" -v scale="$2" -v digits="$3" 'BEGIN { printf "%.*f", digits, x * scale }'; }
 
-# Fields: label seed rise_v fall_v offset_mv t_ns status
+# Fields: label seed rise_v fall_v offset_mv t_vcm_ns t_ns status
 describe() {
-  local label=$1 draw=$2 log=$3 rise fall offset t status
+  local label=$1 draw=$2 log=$3 rise fall offset t_vcm t status
   if [ ! -s "$log" ]; then
-    echo "$label|$draw|||||no log"; return
+    echo "$label|$draw||||||no log"; return
   fi
   read -r rise fall <<< "$(finals "$log")"
   offset=$(fixed "$(figure "$log" settle_offset_v)" 1e3 2)
   t=$(figure "$log" t_settle_ns)
+  t_vcm=$(figure "$log" t_vcm_ns)
   if grep -q '^Error: settle:' "$log"; then
     status="refused: $(sed -n 's/^Error: settle: //p' "$log" | head -n 1)"
   elif grep -qE '^\s*(Error|error:)|failed!' "$log" || [ -z "$t" ]; then
@@ -56,7 +57,7 @@ describe() {
   else
     status="**miss**"
   fi
-  echo "$label|$draw|$(fixed "$rise" 1 4)|$(fixed "$fall" 1 4)|$offset|$(fixed "$t" 1 2)|$status"
+  echo "$label|$draw|$(fixed "$rise" 1 4)|$(fixed "$fall" 1 4)|$offset|$(fixed "$t_vcm" 1 2)|$(fixed "$t" 1 2)|$status"
 }
 
 rows=()
@@ -68,7 +69,7 @@ nominal=$(describe "nominal" "-" "$runs/$corner/run.log")
 
 measured=() misses=()
 for row in "${rows[@]}"; do
-  IFS='|' read -r sample draw rise fall offset t status <<< "$row"
+  IFS='|' read -r sample draw rise fall offset t_vcm t status <<< "$row"
   case $status in
     met) measured+=("$t") ;;
     "**miss**") measured+=("$t"); misses+=("Sample $sample (seed $draw): t_settle $t ns.") ;;
@@ -88,11 +89,13 @@ read -r count least greatest mean <<< "$spread"
 
   title "1. Runs" "-"
   para "The settle_full bench steps the differential output of the full-mode stage" \
-    "from -0.8~V to +0.8~V and back in a held phase~2 and reports the later of the" \
-    "two 1~mV settling times, each measured against that step's own final value." \
-    "A mismatch offset moves both finals the same way and is accepted. A clipped" \
-    "output is refused, because half the difference of the two finals must lie within" \
-    "10~mV of 0.8~V. The specification limits the settling time to $limit_ns~ns."
+    "four times between -0.8~V and +0.8~V in a held phase~2 (unit~0 between refp" \
+    "and refn, units 0 and 1 back onto vcm and off it again) and reports the slowest" \
+    "of the four 1~mV settling times, each measured against that step's own final" \
+    "value. A mismatch offset moves every final the same way and is accepted. A" \
+    "clipped output is refused, because each final, with the common offset taken" \
+    "out, must lie within 10~mV of its target. The specification limits the settling" \
+    "time to $limit_ns~ns."
   para "The record was made on commit $commit by \`make settle-mismatch\`, which ran"
   echo "::"
   echo
@@ -106,16 +109,17 @@ read -r count least greatest mean <<< "$spread"
     "schematics. Sample n is drawn with ngspice seed $((seed % 100000 * 10000))~+~n."
 
   title "2. Settling of each sample" "-"
-  para "The table gives each sample's final values, their common offset and its" \
-    "settling time. The nominal row is the same corner without mismatch."
+  para "The table gives each sample's first rising and falling finals, the common" \
+    "offset of its finals, the settling time of the step back onto vcm and the" \
+    "slowest step's. The nominal row is the same corner without mismatch."
   echo ".. list-table::"
   echo "   :header-rows: 1"
   echo
   table_row "Sample" "Seed" "Final, rising step (V)" "Final, falling step (V)" \
-    "Offset (mV)" "t_settle (ns)" "Status"
+    "Offset (mV)" "Onto vcm (ns)" "t_settle (ns)" "Status"
   for row in "$nominal" "${rows[@]}"; do
-    IFS='|' read -r sample draw rise fall offset t status <<< "$row"
-    table_row "$sample" "$draw" "${rise:--}" "${fall:--}" "${offset:--}" "${t:--}" "$status"
+    IFS='|' read -r sample draw rise fall offset t_vcm t status <<< "$row"
+    table_row "$sample" "$draw" "${rise:--}" "${fall:--}" "${offset:--}" "${t_vcm:--}" "${t:--}" "$status"
   done
   echo
   if [ "$count" -gt 0 ]; then
