@@ -231,7 +231,7 @@ def plot_settle(sim, bench, footer, path):
     mode = bench.split("_")[1]
     values = check_rerun(sim, bench)
     t_settle = figure(values, "t_settle_ns", bench)
-    steps = rows(values, "plot_step", 2, 3, bench)
+    steps = rows(values, "plot_step", len(STEPS), 3, bench)
     data = table(run_folder(sim, bench) / "settle.data", 2)
     time, vd = data[:, 0], data[:, 1]
 
@@ -241,8 +241,6 @@ def plot_settle(sim, bench, footer, path):
 
     span = 3.0 * t_settle
     fig, (top, bottom) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    if len(steps) != len(STEPS):
-        raise PlotError(f"{bench}: {len(steps)} steps, the plot names {len(STEPS)}")
     for (edge, final, settle), name, colour in zip(steps, STEPS, (BLUE, ORANGE, GREEN, RED)):
         window = (time >= edge - 0.1 * span) & (time <= edge + span)
         after = 1e9 * (time[window] - edge)
