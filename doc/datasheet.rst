@@ -277,7 +277,7 @@ below, with the reason for each beside its device in the cell.
 By the ratios of its mirrors the stage draws about 2.27 mA in full mode
 (4.09 mW at 1.8 V). The tail's fixed part and the output stages' loads run
 about 5 % under their ratios at their low drain voltages, so the supply power
-at tt is 3.860 mW in the clean-clone CI run of a10a40f. The margin of the
+at tt is 3.867 mW in the clean-clone CI run of fba438e. The margin of the
 full-mode power row rests on those mirrors running under ratio.
 
 5.1 Noise budget
@@ -463,7 +463,7 @@ every port is labelled on metal in the top cell.
    (which ``make plots`` runs).
 
 The drawn core's figures below come from ``signoff run signoff/tp_core.toml``
-in the clean-clone CI run of commit a10a40f.
+in the clean-clone CI run of commit fba438e.
 
 .. list-table::
    :header-rows: 1
@@ -518,14 +518,14 @@ the output stages run at half their current and the slew rate that the model
 takes falls, which settle_full must catch. The fourth ends the sequencer's
 common-mode precharge at the edge where ready rises instead of one period
 before it, which the sequencer bench's row must catch. In the CI run of
-commit a10a40f every fault was caught: settle_full gave 22.4 to 40.2 ns
+commit fba438e every fault was caught: settle_full gave 22.4 to 40.3 ns
 against 20 ns with the output stages at half current, and the sequencer
 bench counted 213 failed checks with the early release.
 
 The corner crossings (slow and cold, fast and hot at 1.7 V, passives against
 transistors) are run once outside CI by ``make crossings`` and recorded in
-the Towpath-MDAC corner crossings. That record was rerun on commit db37d18,
-whose cells and benches are those of a10a40f: every run ended cleanly and
+the Towpath-MDAC corner crossings. That record was rerun on commit 1eb9021,
+whose cells and benches are those of fba438e: every run ended cleanly and
 every row printed at a crossing was met (49 row lines). bootsw_unit, which no
 row gates there, prints its largest terminal pair at 1.06 to 1.10 times vdd,
 as the boot_pairs row finds at the corners (pending).
@@ -533,10 +533,11 @@ as the boot_pairs row finds at the corners (pending).
 Settling over mismatch is recorded outside CI by ``make settle-mismatch``,
 which runs settle_full at ss_hot over eight fixed-seed samples (ngspice seeds
 313370001 to 313370008) and writes the Towpath-MDAC settling over mismatch
-record, misses included. On commit 9796cab the samples settled in 18.76 to
-20.08 ns (mean 19.28 ns) against 19.23 ns without mismatch. One sample (seed
-313370003) took 20.08 ns and misses the 20 ns limit, so the finding stays
-open in signoff/pending. After a precharge with the bias on, as after every
+record, misses included. On commit 1eb9021 the samples settled in 18.90 to
+20.21 ns (mean 19.36 ns) against 19.29 ns without mismatch, the step back
+onto vcm the slowest in seven of them. One sample (seed 313370003) took
+20.21 ns and misses the 20 ns limit, so the finding stays open in
+signoff/pending. After a precharge with the bias on, as after every
 mode change, the output common mode starts high and some mismatch samples at
 ss_hot settle far beyond 20 ns.
 

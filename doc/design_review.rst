@@ -274,10 +274,9 @@ the specification was eased by any fix.
        on each plate every cycle, and the vbcm replica runs over its share to
        make up for the tail's fixed part running under ratio (design
        failures 1.21). The loop and noise decks take their held point after
-       six clock cycles. The row is still missed at ff_cold in full mode
-       and at ss_hot and ff_cold in low-power mode, and a larger replica
-       current drives a low-power wake's precharge into clipping, so both
-       wait for the precharge bias (R16).
+       six clock cycles. The row is still missed at ff_cold in both modes,
+       and a larger replica current drives a low-power wake's precharge into
+       clipping, so both wait for the precharge bias (R16).
      - out_cm_full and out_cm_low at every corner (residue_full and
        residue_low)
    * - R14
@@ -297,11 +296,11 @@ the specification was eased by any fix.
        +-0.8 V, and a mismatch offset moves both final values, so the bench
        cannot run over mismatch (three of eight samples refused at ss_hot).
      - medium
-     - The settling measure takes out the common offset of the two final
+     - The settling measure takes out the common offset of the final
        values before its 10 mV clipping guard (design failures 1.20).
      - settle_full, settle_low and model; the Towpath-MDAC settling over
        mismatch record (make settle-mismatch, outside CI), where one of
-       eight samples at ss_hot takes 20.08 ns (signoff/pending)
+       eight samples at ss_hot takes 20.21 ns (signoff/pending)
    * - R16
      - While pre is high nothing holds the first-stage outputs' common mode
        once the wake-up ties let go: they rest at 1.515 V against 0.83 V in

@@ -343,10 +343,13 @@ switch now has a plain transmission gate beside it (PMOS 12/0.15 um on
 selcb, NMOS 8/0.15 um on selc, select driver 4/2 um), which the boosted NMOS
 finishes. The same step took 19.85 ns with a 4 um PMOS alone, 19.63 ns with
 8 um, 19.48 ns with 16 um, 19.39 ns with 8 um and a 4 um NMOS, and 19.29 ns
-with the gate kept. settle_low at ss_hot moved from 42.36 to 44.92 ns,
+with the gate kept. With every tp_bootsw taken from the extraction of its
+drawn cell (tp_bootsw drawn alone by layout/tp_core.py and listed with its
+layout in a copy of signoff/towpath.toml, outside CI), it took 22.89 ns
+before and 19.54 ns after. settle_low at ss_hot moved from 42.36 to 44.92 ns,
 because its held phase 2 now starts with the output common mode at 0.90 V
-rather than 1.12 V. The gates' leakage to vcm holds the bottom plates at
-0.31 V in power-down rather than 0.18 V, the summing nodes are kicked less
-at the release, and the precharge then holds the outputs at vcm where
-before they stayed at 1.19 V. This also brings residue_low's output common
-mode at ss_hot from 124 to 7 mV.
+rather than 1.12 V. With the gates on them the bottom plates rest at 0.31 V
+in power-down rather than 0.18 V, the summing nodes are kicked less at the
+release, and the precharge then holds the outputs at vcm where before they
+stayed at 1.19 V. residue_low's output common mode at ss_hot fell from 124
+to 7 mV with it. The precharge is still unbiased (R16).
