@@ -175,27 +175,21 @@ settle_deck() {
 model_settle_$1  settling of the model's output
 .param te1 = $2
 .param te2 = $3
-.param te3 = $4
-.param te4 = $5
-.param tfin = $6
+.param tfin = $4
 .model steps filesource (file="model_$1.txt" amploffset=[0] amplscale=[1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 astep %vd([vd 0]) steps
 rvd vd 0 1k
-.csparam tstop = {te4+tfin+4n}
+.csparam tstop = {te2+tfin+4n}
 .csparam te1v = {te1}
 .csparam te2v = {te2}
-.csparam te3v = {te3}
-.csparam te4v = {te4}
 .csparam tfinv = {tfin}
 .control
 tran 5p \$&tstop 0 5p
-let tedge = vector(4)
+let tedge = vector(2)
 let tedge[0] = te1v
 let tedge[1] = te2v
-let tedge[2] = te3v
-let tedge[3] = te4v
-compose target values 0.8 (-0.8) 0.8 (-0.8)
+compose target values 0.8 (-0.8)
 let tfinal = tfinv
 let vd = v(vd)
 .endc
@@ -211,10 +205,8 @@ for mode in full low; do
     +out=model_$mode.txt > model_$mode.log 2>&1 || fail "model run failed (model_$mode.log)"
   te1=$(figure model_$mode.log te1) || exit 1
   te2=$(figure model_$mode.log te2) || exit 1
-  te3=$(figure model_$mode.log te3) || exit 1
-  te4=$(figure model_$mode.log te4) || exit 1
   tfin=$(figure model_$mode.log tfin) || exit 1
-  settle_deck $mode "$te1" "$te2" "$te3" "$te4" "$tfin" > model_settle_$mode.sp
+  settle_deck $mode "$te1" "$te2" "$tfin" > model_settle_$mode.sp
   run_deck model_settle_$mode.sp model_settle_$mode.log
   value=$(figure model_settle_$mode.log t_settle_ns) || exit 1
   echo "t_model_${mode}_ns = $value"

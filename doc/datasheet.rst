@@ -426,10 +426,11 @@ fu, pm and the noise from the held phase 2 with its capacitor network
 (Tian probes and .noise), the slew rates from the 20 % to 60 % slope of
 1.6 V steps of the same block, and t_wake and tau_wake from its supply
 current after a release from power-down, with the outputs and summing
-nodes held as the wake count holds them. The model then runs the steps of
-settle_full and settle_low, its output is measured by the same 1 mV
-settling measure, and the transistors of settle_full and settle_low run at
-the same corner. The table below gives the parameters and both settling
+nodes held as the wake count holds them. The model then runs the two
+output steps of settle_full and settle_low (it has no switches, so the
+benches' other two steps would settle alike), its output is measured by the
+same 1 mV settling measure, and the transistors of settle_full and
+settle_low, all four steps, run at the same corner. The table below gives the parameters and both settling
 times at every corner.
 
 .. include:: model_parameters.rst

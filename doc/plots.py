@@ -49,9 +49,8 @@ class PlotError(Exception):
 # ==============================================================================
 # Lines added to signoff's decks
 # ==============================================================================
-# Each block goes in just before its anchor line. The bench's settling
-# measure prints no edge or final with each step's time, so the block
-# measures each step again.
+# Each block goes in just before its anchor line. The settle block prints
+# each step's edge, final and time from the settling measure's own vectors.
 SETTLE_LINES = """\
 .control
 set wr_singlescale
@@ -60,13 +59,8 @@ wrdata settle.data vd
 let plot_i = 0
 while plot_i < length(tedge)
   let plot_t0 = tedge[plot_i]
-  let plot_t1 = tedge[plot_i] + tfinal
-  unlet plot_fin
-  unlet plot_last
-  meas tran plot_fin find vd at=$&plot_t1
-  let plot_err = abs(vd - plot_fin)
-  meas tran plot_last when plot_err=1m cross=last from=$&plot_t0 to=$&plot_t1
-  let plot_ns = 1e9*(plot_last - plot_t0)
+  let plot_fin = settle_fin[plot_i]
+  let plot_ns = 1e9*settle_times[plot_i]
   echo "plot_step = $&plot_t0 $&plot_fin $&plot_ns"
   let plot_i = plot_i + 1
 end

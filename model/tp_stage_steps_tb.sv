@@ -2,10 +2,10 @@
 // tp_stage_steps_tb.sv  model stage through settle_full's 1.6 V steps
 // ============================================================================
 //
-// The stimulus follows benches/settle_body.inc: one phase 1 at -0.2 V, then
-// phase 2 held with k = 0 (-0.8 V), k = -2 from te1 (+0.8 V), 0 from te2,
-// -2 from te3 and 0 again from te4. The model has no reference switches, so
-// the steps onto vcm and onto the references differ only in sign. The
+// One phase 1 at zero input, then phase 2 held with k = +1 (-0.8 V), k = -1
+// from te1 (+0.8 V) and k = +1 again from te2: the two output steps of
+// benches/settle_body.inc. The model has no reference or vcm switches, so
+// that bench's other two steps would settle exactly as these. The
 // differential output is written every 5 ps from just before te1 as
 // "time value" lines (s, V), for ngspice's settling measure.
 
@@ -17,7 +17,7 @@ module tp_stage_steps_tb;
     localparam real SampleNs = 0.005;
 
     logic p1 = 1'b0, p2 = 1'b0, bias_pd = 1'b1, lowp = 1'b0;
-    real  vin = -0.2, vref = 0.8, k = 0.0, vout;
+    real  vin = 0.0, vref = 0.8, k = 1.0, vout;
 
     tp_stage dut (
         .p1     (p1),
@@ -33,7 +33,7 @@ module tp_stage_steps_tb;
     initial begin
         int    file, low;
         string path;
-        real   per, tfin, t2, te1, te2, te3, te4, tend;
+        real   per, tfin, t2, te1, te2, tend;
 
         low  = 0;
         path = "model_steps.txt";
@@ -55,9 +55,7 @@ module tp_stage_steps_tb;
         t2  = $realtime;
         te1 = t2 + tfin;
         te2 = te1 + tfin + 10.0;
-        te3 = te2 + tfin + 10.0;
-        te4 = te3 + tfin + 10.0;
-        tend = te4 + tfin + 5.0;
+        tend = te2 + tfin + 5.0;
 
         // ---- steps and record -----------------------------------------------------
         file = $fopen(path, "w");
@@ -66,13 +64,9 @@ module tp_stage_steps_tb;
         fork
             begin
                 #(te1 - $realtime);
-                k = -2.0;
+                k = -1.0;
                 #(te2 - $realtime);
-                k = 0.0;
-                #(te3 - $realtime);
-                k = -2.0;
-                #(te4 - $realtime);
-                k = 0.0;
+                k = 1.0;
             end
             while ($realtime < tend) begin
                 $fdisplay(file, "%.6e %.9e", $realtime * 1e-9, vout);
@@ -82,8 +76,6 @@ module tp_stage_steps_tb;
         $fclose(file);
         $display("te1 = %.6e", te1 * 1e-9);
         $display("te2 = %.6e", te2 * 1e-9);
-        $display("te3 = %.6e", te3 * 1e-9);
-        $display("te4 = %.6e", te4 * 1e-9);
         $display("tfin = %.6e", tfin * 1e-9);
         $finish;
     end
